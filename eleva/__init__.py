@@ -1,0 +1,4 @@
+from .cells import GuardRing, Mirror, Unit
+from .errors import GeometryError
+
+__all__ = ["GeometryError", "GuardRing", "Mirror", "Unit"]

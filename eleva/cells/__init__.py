@@ -1,0 +1,3 @@
+from .mirror import Mirror
+from .ring import GuardRing
+from .unit import Unit

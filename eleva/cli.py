@@ -1,0 +1,64 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import GuardRing, Mirror, Unit
+from .errors import GeometryError
+
+
+def ratio_of(text):
+    parts = text.split(":")
+    if len(parts) < 2 or not all(part.isdigit() and int(part) >= 1 for part in parts):
+        raise GeometryError("ratio", text, "whole numbers of units of at least 1, joined by colons, such as 1:1:1:1")
+    return tuple(int(part) for part in parts)
+
+
+def mirror(args):
+    unit = Unit(w=args.unit_w, l=args.l, nf=args.nf)
+    cell = Mirror(device=args.device, ratio=ratio_of(args.ratio), unit=unit, dummies=args.dummies, name=args.name)
+    return cell, args.out
+
+
+def ring(args):
+    cell = GuardRing(kind=args.kind, around=args.around, spacing=args.spacing, name=args.name, cell=args.cell)
+    return cell, args.out or str(Path(args.around).parent)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="eleva", description="Draw SKY130 analog cells and blocks.")
+    kinds = top.add_subparsers(dest="what", required=True)
+    cell = kinds.add_parser("cell", help="draw one cell and write its views")
+    cells = cell.add_subparsers(dest="cell_kind", required=True)
+
+    one = cells.add_parser("mirror", help="current mirror, ratio[0] is the diode input")
+    one.add_argument("--device", required=True)
+    one.add_argument("--ratio", required=True, help="units per branch, input first, e.g. 1:1:1:1")
+    one.add_argument("--unit-w", type=float, required=True, help="unit width in um")
+    one.add_argument("--l", type=float, required=True, help="length in um")
+    one.add_argument("--nf", type=int, default=1)
+    one.add_argument("--dummies", action="store_true")
+    one.add_argument("--name")
+    one.add_argument("--out", default="build/")
+    one.set_defaults(build=mirror)
+
+    one = cells.add_parser("ring", help="wrap a GDS file in a closed tap ring")
+    one.add_argument("--kind", required=True)
+    one.add_argument("--around", required=True, help="GDS file; its views are written beside it")
+    one.add_argument("--cell", help="the cell to wrap, where the file has several top cells")
+    one.add_argument("--spacing", type=float, default=0.5, help="um between the cell and the ring")
+    one.add_argument("--name")
+    one.add_argument("--out")
+    one.set_defaults(build=ring)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        cell, out = args.build(args)
+        for path in cell.write(out):
+            print(path)
+    except GeometryError as error:
+        print(f"eleva: {error}", file=sys.stderr)
+        return 2
+    return 0
