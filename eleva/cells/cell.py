@@ -57,18 +57,20 @@ class Cell:
     def write(self, folder="build/"):
         """Write NAME.spice and NAME.gds into folder and return their paths."""
         folder = Path(folder)
-        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(self)}
-        cells = [self, *self.subcells()]
-        for cell in cells:
-            known = _WRITTEN.get(cell.cell_name)
-            if known is not None and known != cell.fingerprint():
-                raise GeometryError("name", cell.cell_name, "a different cell was already written under this name in this run")
+        held = {cell.cell_name: cell.fingerprint() for cell in self.subcells()}
+        held.update({foreign.name: "foreign" for foreign in self.foreign_cells()})
+        if self.cell_name in held:
+            raise GeometryError("name", self.cell_name, "a name that no cell it holds already has")
+        held[self.cell_name] = self.fingerprint()
+        for name, fingerprint in held.items():
+            if _WRITTEN.get(name, fingerprint) != fingerprint:
+                raise GeometryError("name", name, "a different cell was already written under this name in this run")
 
+        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(self)}
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, content in views.items():
             _replace(folder / file_name, content)
-        for cell in cells:
-            _WRITTEN[cell.cell_name] = cell.fingerprint()
+        _WRITTEN.update(held)
         return [folder / file_name for file_name in views]
 
     def fingerprint(self):
