@@ -1,7 +1,9 @@
 PYTHON ?= python3.11
 VENV := .venv
 ELEVA := PYTHONPATH=. $(VENV)/bin/python -m eleva
-TIME := /usr/bin/time -f "time $$STAGE: %e s wall, %U s user, %S s system"
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+timed = /usr/bin/time -f "time $(1): %e s wall, %U s user, %S s system"
 BLOCK ?= primitives
 CONFIGS := primitives bias ifamp
 
@@ -26,9 +28,9 @@ signoff: views
 	signoff run signoff/$(BLOCK).toml
 
 test: views
-	STAGE=pytest $(TIME) env PYTHONPATH=. $(VENV)/bin/python -m pytest -q
+	$(call timed,pytest) env PYTHONPATH=. $(VENV)/bin/python -m pytest -q
 	for config in $(CONFIGS); do \
-		STAGE="signoff $$config" $(TIME) signoff run signoff/$$config.toml | tee build/signoff-$$config.out || exit 1; \
+		$(call timed,signoff $$config) signoff run signoff/$$config.toml | tee build/signoff-$$config.out; \
 	done
 	tail -n 1 build/signoff-primitives.out | grep -q "^SIGNOFF PASS"
 	@echo "OPEN ITEMS (signoff/pending)"

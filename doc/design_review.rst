@@ -67,8 +67,9 @@ Faults in the first plan
        and the faults check fails.
      - The Makefile runs ``PYTHONPATH=. .venv/bin/python -m eleva`` from the project root with
        relative paths.
-     - Covered now by the Makefile's command. The signoff faults check will confirm it once the
-       first fault exists, which is not yet the case.
+     - The signoff faults check on ``primitives`` plants ``output_unit_dropped`` in a copy and
+       runs ``make views`` there. An import of the original tree would build unpatched views and
+       miss the fault.
    * - DR5
      - high
      - The plan gave CI 150 core-minutes against 120 minutes. The request ends CI within 60
@@ -112,7 +113,8 @@ Faults in the first plan
        drain with a branch also leak at ff_hot (pfet_01v8_lvt 119 nA/um at VSG 0).
      - One SPICE instance per unit. A dummy's shared diffusion is a source net, or its gate and
        far terminal sit on the shared net.
-     - One instance per unit is covered by a unit test on the netlist (``tests/test_spice.py``).
+     - One instance per unit is covered by a unit test on the netlist
+       (``test_one_instance_per_unit`` in ``tests/test_cells.py``).
        The dummy rule is covered by the layout, where the dummies' shared diffusion is a source
        net, and by signoff lvs on ``mirror_ptap``. bias_branches at ff_hot in the crossings run
        is not built yet.
@@ -169,5 +171,5 @@ leg at tt in four branches, two core legs and one leg driving the gates, the sev
 uA at tt and 22.4 uA at ff_hot. With the stage's 16 uA at ff_hot the total is 38.4 uA against the
 30 uA supply row. The stage's paper study will move ahead of step 6 and fix each branch's
 direction, current and load voltage, and the reference will get its own current limit at ff_hot.
-This is not built yet and is listed as ``eleva:spec:bias_current_budget``. The order of the
-remaining work takes the stage's paper study before the reference schematic.
+This is not built yet and is listed as ``eleva:spec:bias_current_budget``. We will take the
+stage's paper study ahead of the reference schematic.

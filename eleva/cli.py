@@ -8,7 +8,7 @@ from .errors import GeometryError
 
 def ratio_of(text):
     parts = text.split(":")
-    if len(parts) < 2 or not all(part.isdigit() and int(part) >= 1 for part in parts):
+    if len(parts) < 2 or not all(part.isascii() and part.isdigit() and int(part) >= 1 for part in parts):
         raise GeometryError("ratio", text, "whole numbers of units of at least 1, joined by colons, such as 1:1:1:1")
     return tuple(int(part) for part in parts)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from ..errors import GeometryError
 from ..views import gds, spice
 
-# Names written in this run, each with the parameters of the cell written under it
+# Names written in this run, each with a digest of the GDS cell written under it
 _WRITTEN = {}
 
 
@@ -57,11 +57,7 @@ class Cell:
     def write(self, folder="build/"):
         """Write NAME.spice and NAME.gds into folder and return their paths."""
         folder = Path(folder)
-        held = {cell.cell_name: cell.fingerprint() for cell in self.subcells()}
-        held.update({foreign.name: "foreign" for foreign in self.foreign_cells()})
-        if self.cell_name in held:
-            raise GeometryError("name", self.cell_name, "a name that no cell it holds already has")
-        held[self.cell_name] = self.fingerprint()
+        held = {name: gds.digest(cell) for name, cell in gds.cells(self).items()}
         for name, fingerprint in held.items():
             if _WRITTEN.get(name, fingerprint) != fingerprint:
                 raise GeometryError("name", name, "a different cell was already written under this name in this run")
@@ -73,8 +69,10 @@ class Cell:
         _WRITTEN.update(held)
         return [folder / file_name for file_name in views]
 
-    def fingerprint(self):
-        return repr(self)
+
+def check_name(name):
+    if name is not None and not (isinstance(name, str) and name.isascii() and name.isidentifier()):
+        raise GeometryError("name", name, "letters, digits and underscores, not starting with a digit")
 
 
 def _replace(path, content):

@@ -4,7 +4,7 @@ from ..draw import Drawing, nm
 from ..errors import GeometryError
 from ..tech.legal import check_device
 from ..tech.rules import rule
-from .cell import Cell, Device
+from .cell import Cell, Device, check_name
 from .unit import Unit
 
 MODELS = {"nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt"}
@@ -56,8 +56,7 @@ class Mirror(Cell):
             raise GeometryError("placement", self.placement, "'centroid' (one row, common centroid)")
         if self.rows != 1:
             raise GeometryError("rows", self.rows, "1 (two rows are not drawn yet)")
-        if self.name is not None and not (isinstance(self.name, str) and self.name.isidentifier()):
-            raise GeometryError("name", self.name, "letters, digits and underscores, not starting with a digit")
+        check_name(self.name)
 
     # PORTS AND DEVICES
 

@@ -1,6 +1,5 @@
 import contextlib
 import dataclasses
-import hashlib
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ from ..draw import Drawing, nm
 from ..errors import GeometryError
 from ..tech.legal import on_grid
 from ..tech.rules import rule
-from .cell import Cell
+from .cell import Cell, check_name
 
 KINDS = {"ptap": ("psdm.drawing", "VSUB")}
 TAP = 410            # ring width, licon.7 on both sides of a 0.17 um contact
@@ -30,7 +29,6 @@ class Foreign:
     labels: tuple        # (text, layer, texttype, x, y)
     spice: str
     ports: tuple
-    digest: str
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,6 +42,7 @@ class GuardRing(Cell):
     def __post_init__(self):
         if self.kind not in KINDS:
             raise GeometryError("kind", self.kind, f"{', '.join(KINDS)} (the n-tap ring is not drawn yet)")
+        check_name(self.name)
         if on_grid("spacing", self.spacing) < 270:
             raise GeometryError("spacing", self.spacing, "at least 0.27 um")
         if isinstance(self.around, Path):
@@ -91,9 +90,6 @@ class GuardRing(Cell):
         if self._foreign and not self._foreign.spice:
             return []
         return [(self.inner_name, self.inner_name, self.inner_ports())]
-
-    def fingerprint(self):
-        return repr(self) + (self._foreign.digest if self._foreign else "")
 
     # LAYOUT
 
@@ -177,8 +173,7 @@ def _read(path, wanted):
         if found:
             spice = "\n".join(line for line in text.strip().splitlines() if not line.startswith("*")).strip()
             ports = tuple(found.group(1).replace("\n+", " ").split())
-            raw += text.encode()
-    return Foreign(top.name, tuple(library.cells), bbox, pins, labels, spice, ports, hashlib.sha256(raw).hexdigest())
+    return Foreign(top.name, tuple(library.cells), bbox, pins, labels, spice, ports)
 
 
 @contextlib.contextmanager

@@ -1,9 +1,11 @@
 import datetime
+import hashlib
 import os
 import tempfile
 
 import gdstk
 
+from ..errors import GeometryError
 from ..tech.layers import LAYERS
 
 # Fixed so that the same parameters give the same bytes
@@ -26,24 +28,47 @@ def cell_of(name, drawing):
 
 
 def library(cell):
-    made = {}
-    _collect(cell, made)
+    made = cells(cell)
     lib = gdstk.Library(name="eleva", unit=1e-6, precision=1e-9)
     for name in sorted(made):
         lib.add(made[name])
     return lib
 
 
+def cells(cell):
+    """Every GDS cell that the cell's file holds, by name."""
+    made = {}
+    _collect(cell, made)
+    return made
+
+
 def _collect(cell, made):
     for foreign in cell.foreign_cells():
-        made[foreign.name] = foreign
+        _add(made, foreign)
     for sub in cell.subcells():
         _collect(sub, made)
     drawing = cell.drawing()
     top = cell_of(cell.cell_name, drawing)
     for placement in sorted(drawing.placements):
         top.add(gdstk.Reference(made[placement.cell], (placement.x / 1000, placement.y / 1000)))
-    made[cell.cell_name] = top
+    _add(made, top)
+
+
+def _add(made, cell):
+    if cell.name in made and digest(made[cell.name]) != digest(cell):
+        raise GeometryError("name", cell.name, "a name of its own, not one that a cell it holds already has")
+    made[cell.name] = cell
+
+
+def digest(cell):
+    """Content of a GDS cell in whole nanometres, so that a cell read back from its file matches."""
+    def point(xy):
+        return round(xy[0] * 1000), round(xy[1] * 1000)
+
+    items = [("polygon", p.layer, p.datatype, tuple(map(point, p.points))) for p in cell.polygons]
+    items += [("label", l.text, l.layer, l.texttype, point(l.origin)) for l in cell.labels]
+    items += [("reference", r.cell.name if isinstance(r.cell, gdstk.Cell) else str(r.cell), point(r.origin)) for r in cell.references]
+    return hashlib.sha256(repr(sorted(items)).encode()).hexdigest()
 
 
 def data(cell):

@@ -1,5 +1,6 @@
 def number(value):
-    return f"{value:g}"
+    """Sizes to the nanometre, with no exponent and no trailing zeros."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def subckt(cell):

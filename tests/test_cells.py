@@ -1,0 +1,258 @@
+import re
+from collections import Counter
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from eleva import GeometryError, GuardRing, Mirror, Unit
+from eleva.cells import cell
+from eleva.cells.mirror import DUMMY, STRIP
+from eleva.draw import nm
+
+NFET = "nfet_01v8_lvt"
+TAP = (65, 44)
+DIFF = (65, 20)
+POLY = (66, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+
+
+def four_way():
+    return Mirror(device=NFET, ratio=(1, 1, 1, 1), unit=Unit(w=2.0, l=0.5), dummies=True)
+
+
+def branch_mirror(ratio=(6, 6, 6, 6, 6)):
+    return Mirror(device=NFET, ratio=ratio, unit=Unit(w=8, l=5), dummies=True, name="branch_mirror")
+
+
+def subckt_lines(text, name):
+    found = re.search(rf"^\.subckt {name} .*?^\.ends$", text, re.M | re.S)
+    assert found, f"no .subckt {name}"
+    return found.group(0).splitlines()
+
+
+def instances(lines):
+    """Device instances as (nets, parameters); subcell instances carry no w."""
+    found = []
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "w" in parameters:
+            nets = [field for field in fields[1:] if "=" not in field][:4]
+            found.append((nets, parameters))
+    return found
+
+
+def flat(path, top):
+    layout = db.Layout()
+    layout.read(str(path))
+    found = layout.cell(top)
+    assert found is not None, f"no cell {top} in {path}"
+    found.flatten(True)
+    return layout, found
+
+
+def region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    mirror = four_way()
+    mirror.write(folder)
+    GuardRing(kind="ptap", around=mirror).write(folder)
+    branch_mirror().write(folder)
+    return folder
+
+
+# API
+
+def test_mirror_writes_both_views(tmp_path):
+    written = four_way().write(tmp_path)
+
+    assert sorted(path.name for path in written) == ["mirror.gds", "mirror.spice"]
+    assert (tmp_path / "mirror.spice").read_text().startswith("*")
+    assert gdstk.read_gds(str(tmp_path / "mirror.gds")).cells
+
+
+def test_geometry_error_is_a_value_error():
+    assert issubclass(GeometryError, ValueError)
+
+
+# SPICE
+
+@pytest.mark.parametrize("ratio", [(6, 6, 6, 6, 6), (1, 2, 3)])
+def test_one_instance_per_unit(tmp_path, ratio):
+    branch_mirror(ratio).write(tmp_path)
+    text = (tmp_path / "branch_mirror.spice").read_text()
+    found = instances(subckt_lines(text, "branch_mirror"))
+
+    drains = Counter(nets[0] for nets, _ in found if nets[1] != "VSS")
+    expected = {"IN" if k == 0 else f"OUT{k}": count for k, count in enumerate(ratio)}
+    assert drains == expected
+    assert len(found) == sum(ratio) + 2
+    assert not re.search(r"\bm\s*=", text, re.I)
+    assert all(parameters == {"w": "8", "l": "5"} for _, parameters in found)
+
+
+def test_dummies_never_conduct(tmp_path):
+    branch_mirror().write(tmp_path)
+    text = (tmp_path / "branch_mirror.spice").read_text()
+
+    dummies = [nets for nets, _ in instances(subckt_lines(text, "branch_mirror")) if nets[1] == "VSS"]
+    assert dummies == [["VSS", "VSS", "VSS", "VSUB"]] * 2
+
+
+def test_netlist_keeps_the_drawn_width(tmp_path):
+    Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=1000.005, l=0.5), dummies=False).write(tmp_path)
+    text = (tmp_path / "mirror.spice").read_text()
+
+    assert {parameters["w"] for _, parameters in instances(subckt_lines(text, "mirror"))} == {"1000.005"}
+
+
+# REPEATABILITY
+
+def test_same_parameters_same_bytes(tmp_path):
+    four_way().write(tmp_path / "one")
+    four_way().write(tmp_path / "two")
+
+    for name in ("mirror.gds", "mirror.spice"):
+        assert (tmp_path / "one" / name).read_bytes() == (tmp_path / "two" / name).read_bytes()
+
+
+def test_different_parameters_different_gds(tmp_path):
+    four_way().write(tmp_path / "one")
+
+    # A new run, so the name may carry another cell
+    cell._WRITTEN.clear()
+    Mirror(device=NFET, ratio=(1, 2, 1, 1), unit=Unit(w=2.0, l=0.5), dummies=True).write(tmp_path / "two")
+
+    assert (tmp_path / "one" / "mirror.gds").read_bytes() != (tmp_path / "two" / "mirror.gds").read_bytes()
+
+
+# GUARD RING
+
+def test_ring_net_is_a_port(views):
+    ring = GuardRing(kind="ptap", around=four_way())
+    assert "VSUB" in ring.ports()
+
+    header = subckt_lines((views / "mirror_ptap.spice").read_text(), "mirror_ptap")[0]
+    assert "VSUB" in header.split()[2:]
+
+
+def test_ring_net_is_labelled_on_a_pin(views):
+    library = gdstk.read_gds(str(views / "mirror_ptap.gds"))
+    [top] = library.top_level()
+    assert top.name == "mirror_ptap"
+
+    labels = [label for label in top.labels if label.text == "VSUB" and (label.layer, label.texttype) == MET1_LABEL]
+    assert len(labels) == 1
+    pins = [shape for shape in top.polygons if (shape.layer, shape.datatype) == MET1_PIN]
+    assert any(pin.contain(labels[0].origin) for pin in pins)
+
+
+def test_ring_is_closed_around_the_diffusion(views):
+    layout, top = flat(views / "mirror_ptap.gds", "mirror_ptap")
+    tap = region(layout, top, TAP).merged()
+    holes = tap.holes()
+
+    assert tap.count() == 1
+    assert holes.count() == 1
+    diffusion = region(layout, top, DIFF).bbox()
+    assert (db.Region(diffusion) - holes).is_empty()
+
+
+# GATE AREA
+
+@pytest.mark.parametrize("file_name, top, by_hand", [
+    ("mirror_ptap.gds", "mirror_ptap", 6 * 2 * 0.5),
+    ("branch_mirror.gds", "branch_mirror", 32 * 8 * 5),
+])
+def test_gate_area_matches_spice(views, file_name, top, by_hand):
+    layout, flattened = flat(views / file_name, top)
+    gates = region(layout, flattened, POLY) & region(layout, flattened, DIFF)
+    drawn = gates.area() * layout.dbu ** 2
+
+    # Each subcircuit is placed once, so every device line counts once
+    text = (views / file_name).with_suffix(".spice").read_text()
+    netlist = sum(float(p["w"]) * float(p["l"]) for _, p in instances(text.splitlines()))
+
+    assert netlist == pytest.approx(by_hand, rel=1e-6)
+    assert drawn == pytest.approx(by_hand, rel=1e-6)
+
+
+# PLACEMENT
+
+@pytest.mark.parametrize("ratio", [(6, 6, 6, 6, 6), (2, 4, 4)])
+def test_common_centroid(ratio):
+    mirror = branch_mirror(ratio)
+    real = [finger for finger in mirror.fingers() if finger.branch != DUMMY]
+    centre = sum(finger.x for finger in real) / len(real)
+    pitch = STRIP + nm(mirror.unit.l)  # closest two gates can sit
+
+    for branch in range(len(ratio)):
+        gates = [finger.x for finger in real if finger.branch == branch]
+        assert len(gates) == ratio[branch]
+        assert abs(sum(gates) / len(gates) - centre) <= pitch, f"branch {branch}"
+
+
+def test_order_is_a_palindrome():
+    order = branch_mirror((2, 4, 4)).order()
+    assert order == order[::-1]
+
+
+# NAMES IN ONE RUN
+
+def test_second_cell_under_a_written_name(tmp_path):
+    Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=2.0, l=0.5)).write(tmp_path / "one")
+    other = Mirror(device=NFET, ratio=(1, 1, 1), unit=Unit(w=2.0, l=0.5))
+
+    with pytest.raises(GeometryError) as caught:
+        other.write(tmp_path / "two")
+    assert caught.value.field == "name"
+    assert "name" in str(caught.value)
+    assert not (tmp_path / "two").exists() or not any((tmp_path / "two").iterdir())
+
+
+def test_same_cell_twice_in_one_run(tmp_path):
+    Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=2.0, l=0.5)).write(tmp_path / "one")
+    Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=2.0, l=0.5)).write(tmp_path / "two")
+
+    assert (tmp_path / "two" / "mirror.gds").is_file()
+
+
+def test_ring_around_the_file_just_written(tmp_path):
+    four_way().write(tmp_path)
+    GuardRing(kind="ptap", around=tmp_path / "mirror.gds").write(tmp_path)
+
+    assert (tmp_path / "mirror_ptap.gds").is_file()
+
+
+def test_two_files_holding_different_cells_of_one_name(tmp_path):
+    Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=2.0, l=0.5)).write(tmp_path / "one")
+    cell._WRITTEN.clear()
+    Mirror(device=NFET, ratio=(1, 1, 1), unit=Unit(w=2.0, l=0.5)).write(tmp_path / "two")
+    cell._WRITTEN.clear()
+
+    GuardRing(kind="ptap", around=tmp_path / "one" / "mirror.gds", name="first").write(tmp_path / "rings")
+    with pytest.raises(GeometryError) as caught:
+        GuardRing(kind="ptap", around=tmp_path / "two" / "mirror.gds", name="second").write(tmp_path / "rings")
+    assert caught.value.field == "name"
+
+
+# UNIT
+
+def test_unit_width_off_grid():
+    with pytest.raises(GeometryError) as caught:
+        Unit(w=2.0025, l=0.5)
+    assert caught.value.field == "w"
+
+
+def test_unit_needs_a_finger():
+    with pytest.raises(GeometryError) as caught:
+        Unit(w=2, l=0.5, nf=0)
+    assert caught.value.field == "nf"

@@ -25,7 +25,9 @@ every output within 1 % of its ratio times the input current at tt, ss_cold and 
 into mirror_ptap, 1 uA into branch_mirror_ptap and every output held at the input's voltage
 (`benches/mirror_ratio.sp`). On the extracted netlists the worst output is 0.072 % off at ss_cold
 (`signoff run signoff/primitives.toml`, on the commit that added this table). Mismatch is not
-sampled in that row.
+sampled in that row. A planted fault (`tests/faults/output_unit_dropped.patch`) leaves one unit
+out of the first output in both views, so LVS still passes, and the row must catch it. It reads
+-16.7 % on branch_mirror_ptap, one unit in six.
 
 The reference and the IF stage are not built yet. Their configurations (`signoff/bias.toml`,
 `signoff/ifamp.toml`) hold the locked rows, and every row, cell, check and planted fault still to
