@@ -18,6 +18,8 @@ BUS_HEIGHT = 300
 BUS_PITCH = 500
 VSS_TOP = -900
 VSS_HEIGHT = 400
+NPC_GROW = 100       # npc around poly contacts, as Magic grows it
+LVTN_GROW = 180      # lvtn past the row's diffusion
 
 
 @dataclasses.dataclass(frozen=True)
@@ -125,7 +127,7 @@ class Mirror(Cell):
         d = Drawing()
         width, length = nm(self.unit.w), nm(self.unit.l)
         fingers = self.fingers()
-        licon, mcon, via = rule("licon.1"), rule("ct.1"), rule("via.1a")
+        licon, mcon, via = rule("licon.1"), rule("mcon.1"), rule("via.1a_a")
         strip_metal = via + 2 * rule("via.4a") + 10
         drain_nets = [self.branch_net(k) for k in range(len(self.ratio))]
 
@@ -148,7 +150,7 @@ class Mirror(Cell):
         row_left, row_right = edges[0], edges[-1] + STRIP
         grow = rule("nsd.5a")
         d.rect("nsdm.drawing", row_left - grow, -grow, row_right + grow, width + grow)
-        grow = rule("lvtn.4b")
+        grow = LVTN_GROW
         d.rect("lvtn.drawing", row_left - grow, -grow, row_right + grow, width + grow)
 
         # Strip contacts: licon, li, mcon, met1
@@ -182,7 +184,7 @@ class Mirror(Cell):
         real_left = min(f.x for f in real) - STRIP
         real_right = max(f.x for f in real) + length + STRIP
         d.rect("li1.drawing", real_left, bus_low, real_right, bus_high)
-        npc = rule("licon.15")
+        npc = NPC_GROW
         d.rect("npc.drawing", real_left, gate_licon_low - npc, real_right, gate_licon_high + npc)
 
         # Dummy gates tie down to VSS

@@ -124,10 +124,10 @@ class GuardRing(Cell):
             d.rect("met1.drawing", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
             if sx1 - sx0 > sy1 - sy0:
                 d.cuts_along_x("licon1.drawing", cy, sx0 + 120, sx1 - 120, rule("licon.1"), rule("licon.2"))
-                d.cuts_along_x("mcon.drawing", cy, sx0 + 120, sx1 - 120, rule("ct.1"), rule("ct.2"))
+                d.cuts_along_x("mcon.drawing", cy, sx0 + 120, sx1 - 120, rule("mcon.1"), rule("ct.2"))
             else:
                 d.cuts_along_y("licon1.drawing", cx, sy0 + TAP + CORNER_CLEAR, sy1 - TAP - CORNER_CLEAR, rule("licon.1"), rule("licon.2"))
-                d.cuts_along_y("mcon.drawing", cx, sy0 + TAP + CORNER_CLEAR, sy1 - TAP - CORNER_CLEAR, rule("ct.1"), rule("ct.2"))
+                d.cuts_along_y("mcon.drawing", cx, sy0 + TAP + CORNER_CLEAR, sy1 - TAP - CORNER_CLEAR, rule("mcon.1"), rule("ct.2"))
         inset = (TAP - METAL) // 2
         d.pin("met1", self.net, left + inset, bottom + inset, right - inset, bottom + TAP - inset)
         return d

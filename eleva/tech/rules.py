@@ -1,4 +1,4 @@
-# Design rules in nm, keyed by the kit's rule names
+# Design rules in nm, keyed by the rule names of the kit's KLayout deck or Magic's tech file
 RULES = {
     "difftap.1": 150,   # diff width
     "difftap.3": 270,   # diff and tap spacing
@@ -16,17 +16,16 @@ RULES = {
     "licon.8a": 80,     # poly enclosure of contact, one direction
     "licon.11": 55,     # diff contact to gate
     "licon.14": 190,    # poly contact to diff
-    "licon.15": 100,    # npc enclosure of poly contact
     "li.1": 170,        # li width
     "li.3": 170,        # li spacing
     "li.5": 80,         # li enclosure of contact, one direction
-    "ct.1": 170,        # mcon size
+    "mcon.1": 170,      # mcon size
     "ct.2": 190,        # mcon spacing
     "m1.1": 140,        # met1 width
     "m1.2": 140,        # met1 spacing
     "m1.4": 30,         # met1 enclosure of mcon
     "m1.5": 60,         # met1 enclosure of mcon, one direction
-    "via.1a": 150,      # via size
+    "via.1a_a": 150,    # via size
     "via.2": 170,       # via spacing
     "via.4a": 55,       # met1 enclosure of via
     "via.5a": 85,       # met1 enclosure of via, one direction
@@ -37,7 +36,6 @@ RULES = {
     "nsd.5a": 125,      # implant enclosure of diff
     "nsdm.2": 380,      # implant width
     "lvtn.1a": 380,     # lvtn width
-    "lvtn.4b": 180,     # lvtn enclosure of gate
 }
 
 
