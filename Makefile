@@ -23,6 +23,20 @@ views: venv
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 6:6:6:6:6 --unit-w 8 --l 5 --dummies --name branch_mirror --out build/
 	$(ELEVA) cell ring --kind ptap --around build/branch_mirror.gds
 
+	# further sizes, held to DRC and LVS only
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:1 --unit-w 0.42 --l 0.15 --dummies --name mirror_shortest --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_shortest.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 2:1:3 --unit-w 1 --l 0.25 --dummies --name mirror_uneven --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_uneven.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:4 --unit-w 0.42 --l 8 --dummies --name mirror_long --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_long.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:1:1 --unit-w 5 --l 0.35 --name mirror_bare --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_bare.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 3:3 --unit-w 0.6 --l 0.18 --dummies --name mirror_pairs --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_pairs.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:2 --unit-w 7 --l 20 --dummies --name mirror_longest --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_longest.gds >/dev/null
+
 # SIGN-OFF
 signoff: views
 	signoff run signoff/$(BLOCK).toml

@@ -20,6 +20,7 @@ VSS_TOP = -900
 VSS_HEIGHT = 400
 NPC_GROW = 100       # npc around poly contacts, as Magic grows it
 LVTN_GROW = 180      # lvtn past the row's diffusion
+LI_OVER = 85         # li past a contact along its strip, li.5 and a grid step
 
 
 @dataclasses.dataclass(frozen=True)
@@ -109,17 +110,14 @@ class Mirror(Cell):
         return fingers
 
     def devices(self):
-        model = MODELS[self.device]
-        found, counts = [], {}
-        for finger in self.fingers():
-            if finger.branch == DUMMY:
-                net, gate, prefix = "VSS", "VSS", "DUMMY"
-            else:
-                net = self.branch_net(finger.branch)
-                gate, prefix = "IN", net
-            counts[prefix] = counts.get(prefix, 0) + 1
-            found.append(Device(f"{prefix}_{counts[prefix]}", model, net, gate, "VSS", "VSUB", self.unit.w, self.unit.l))
-        return sorted(found, key=lambda d: (d.name.startswith("DUMMY"), self.ports().index(d.drain) if d.drain in self.ports() else 0, d.name))
+        model, w, l = MODELS[self.device], self.unit.w, self.unit.l
+        found = []
+        for branch, count in enumerate(self.ratio):
+            net = self.branch_net(branch)
+            found += [Device(f"{net}_{k}", model, net, "IN", "VSS", "VSUB", w, l) for k in range(1, count + 1)]
+        dummies = sum(finger.branch == DUMMY for finger in self.fingers())
+        found += [Device(f"DUMMY_{k}", model, "VSS", "VSS", "VSS", "VSUB", w, l) for k in range(1, dummies + 1)]
+        return found
 
     # LAYOUT
 
@@ -155,14 +153,12 @@ class Mirror(Cell):
 
         # Strip contacts: licon, li, mcon, met1
         margin = rule("licon.5c")
-        top_of_li = width
         strip_metal_span = {}
         for left, net in strips.items():
             centre = left + STRIP // 2
             low, high = d.cuts_along_y("licon1.drawing", centre, margin, width - margin, licon, rule("licon.2"))
-            li_low, li_high = low - 85, high + 85
+            li_low, li_high = low - LI_OVER, high + LI_OVER
             d.box("li1.drawing", centre, (li_low + li_high) // 2, licon, li_high - li_low)
-            top_of_li = max(top_of_li, li_high)
             mlow, mhigh = d.cuts_along_y("mcon.drawing", centre, li_low, li_high, mcon, rule("ct.2"))
             strip_metal_span[left] = (mlow - rule("m1.5"), mhigh + rule("m1.5"))
 
@@ -196,7 +192,7 @@ class Mirror(Cell):
                 d.box("poly.drawing", centre, dummy_low - 80 + (licon + 160) // 2, head, licon + 160)
             d.box("licon1.drawing", centre, dummy_low + licon // 2, licon, licon)
             d.rect("npc.drawing", centre - licon // 2 - npc, dummy_low - npc, centre + licon // 2 + npc, dummy_low + licon + npc)
-            d.box("li1.drawing", centre, dummy_low + licon // 2, licon, licon + 2 * 85)
+            d.box("li1.drawing", centre, dummy_low + licon // 2, licon, licon + 2 * LI_OVER)
             d.box("mcon.drawing", centre, dummy_low + licon // 2, mcon, mcon)
             d.rect("met1.drawing", finger.x - STRIP // 2 - strip_metal // 2, VSS_TOP - 100,
                    finger.x + length + STRIP // 2 + strip_metal // 2, dummy_low + licon + rule("m1.5"))
@@ -226,6 +222,3 @@ class Mirror(Cell):
         d.rect("met1.drawing", row_left, VSS_TOP - VSS_HEIGHT, row_right, VSS_TOP)
         d.pin("met1", "VSS", row_left, VSS_TOP - VSS_HEIGHT, row_right, VSS_TOP)
         return d
-
-    def gate_area_um2(self):
-        return sum(self.ratio) * self.unit.area_um2

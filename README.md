@@ -20,7 +20,10 @@ contacted on li and met1, whose net (VSUB) is a port.
 | branch_mirror_ptap | 6:6:6:6:6 | W 8, L 5 | 240 um^2 | IN OUT1 OUT2 OUT3 OUT4 VSS VSUB |
 
 The second cell is the size of the reference's branch array. Both pass signoff's DRC (the kit's
-KLayout deck and Magic's full rules), LVS and extraction with R and C. The project's own row holds
+KLayout deck and Magic's full rules), LVS and extraction with R and C. Six more mirrors in rings
+go through the same three checks to hold the generator at the edges of the kit's bins: L 0.15 at
+W 0.42, L 0.18 and 0.25, L 8 at W 0.42, L 20 at W 7, uneven ratios (2:1:3, 1:4) and a row without
+dummies (the `mirror_*_ptap` cells of `signoff/primitives.toml`). The project's own row holds
 every output within 1 % of its ratio times the input current at tt, ss_cold and ff_hot, with 0.5 uA
 into mirror_ptap, 1 uA into branch_mirror_ptap and every output held at the input's voltage
 (`benches/mirror_ratio.sp`). On the extracted netlists the worst output is 0.072 % off at ss_cold
