@@ -73,21 +73,21 @@ class Drawing:
 
     def cuts_along_y(self, layer, cx, y0, y1, size, space):
         """A column of square cuts centred between y0 and y1; returns their span."""
-        count = max(1, (y1 - y0 - size) // (size + space) + 1)
-        span = count * size + (count - 1) * space
-        start = _grid(y0 + (y1 - y0 - span) // 2)
-        for index in range(count):
-            bottom = start + index * (size + space)
-            self.rect(layer, cx - size // 2, bottom, cx + size // 2, bottom + size)
-        return start, start + span
+        return self._cuts(layer, cx, y0, y1, size, space, vertical=True)
 
     def cuts_along_x(self, layer, cy, x0, x1, size, space):
-        count = max(1, (x1 - x0 - size) // (size + space) + 1)
+        return self._cuts(layer, cy, x0, x1, size, space, vertical=False)
+
+    def _cuts(self, layer, across, low, high, size, space, vertical):
+        count = max(1, (high - low - size) // (size + space) + 1)
         span = count * size + (count - 1) * space
-        start = _grid(x0 + (x1 - x0 - span) // 2)
+        start = _grid(low + (high - low - span) // 2)
         for index in range(count):
-            left = start + index * (size + space)
-            self.rect(layer, left, cy - size // 2, left + size, cy + size // 2)
+            near = start + index * (size + space)
+            if vertical:
+                self.rect(layer, across - size // 2, near, across + size // 2, near + size)
+            else:
+                self.rect(layer, near, across - size // 2, near + size, across + size // 2)
         return start, start + span
 
 
