@@ -54,7 +54,8 @@ The project needs these tools on the machine:
 
 The Python packages (gdstk, numpy, klayout, pytest) come from PyPI into `.venv`. The Makefile
 runs Eleva as `PYTHONPATH=. .venv/bin/python -m eleva` from the project root, so that signoff's
-fault copies build from their own tree.
+fault copies build from their own tree. The `eleva` command in `.venv/bin` is installed from the
+sources as they were when the venv was made, and `rm -r .venv && make venv` brings it up to date.
 
 ## Using Eleva
 
