@@ -57,12 +57,13 @@ class Cell:
     def write(self, folder="build/"):
         """Write NAME.spice and NAME.gds into folder and return their paths."""
         folder = Path(folder)
-        held = {name: gds.digest(cell) for name, cell in gds.cells(self).items()}
+        made = gds.cells(self)
+        held = {name: gds.digest(cell) for name, cell in made.items()}
         for name, fingerprint in held.items():
             if _WRITTEN.get(name, fingerprint) != fingerprint:
                 raise GeometryError("name", name, "a different cell was already written under this name in this run")
 
-        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(self)}
+        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(made)}
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, content in views.items():
             _replace(folder / file_name, content)

@@ -27,8 +27,7 @@ def cell_of(name, drawing):
     return cell
 
 
-def library(cell):
-    made = cells(cell)
+def library(made):
     lib = gdstk.Library(name="eleva", unit=1e-6, precision=1e-9)
     for name in sorted(made):
         lib.add(made[name])
@@ -71,12 +70,12 @@ def digest(cell):
     return hashlib.sha256(repr(sorted(items)).encode()).hexdigest()
 
 
-def data(cell):
-    """GDS bytes of the cell and every cell it places."""
+def data(made):
+    """GDS bytes of the cells that gds.cells gave."""
     handle, path = tempfile.mkstemp(suffix=".gds")
     os.close(handle)
     try:
-        library(cell).write_gds(path, timestamp=TIMESTAMP)
+        library(made).write_gds(path, timestamp=TIMESTAMP)
         with open(path, "rb") as file:
             return file.read()
     finally:
