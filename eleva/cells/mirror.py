@@ -148,8 +148,7 @@ class Mirror(Cell):
         row_left, row_right = edges[0], edges[-1] + STRIP
         grow = rule("nsd.5a")
         d.rect("nsdm.drawing", row_left - grow, -grow, row_right + grow, width + grow)
-        grow = LVTN_GROW
-        d.rect("lvtn.drawing", row_left - grow, -grow, row_right + grow, width + grow)
+        d.rect("lvtn.drawing", row_left - LVTN_GROW, -LVTN_GROW, row_right + LVTN_GROW, width + LVTN_GROW)
 
         # Strip contacts: licon, li, mcon, met1
         margin = rule("licon.5c")
@@ -165,33 +164,28 @@ class Mirror(Cell):
         # Gates
         gate_licon_low = width + GATE_CONTACT
         gate_licon_high = gate_licon_low + licon
-        head = max(length, licon + 2 * rule("licon.8"))
         real = [f for f in fingers if f.branch != DUMMY]
         dummies = [f for f in fingers if f.branch == DUMMY]
         for finger in real:
             centre = finger.x + length // 2
             d.rect("poly.drawing", finger.x, -rule("poly.8"), finger.x + length, gate_licon_high + rule("licon.8a"))
-            if head > length:
-                d.box("poly.drawing", centre, gate_licon_low - 80 + (licon + 160) // 2, head, licon + 160)
-            d.box("licon1.drawing", centre, gate_licon_low + licon // 2, licon, licon)
+            gate_contact(d, centre, gate_licon_low, length)
 
         # Gate bus on li, joined to the input's drains by mcon
         bus_low, bus_high = gate_licon_low - rule("li.5") - 5, gate_licon_high + rule("li.5") + 5
         real_left = min(f.x for f in real) - STRIP
         real_right = max(f.x for f in real) + length + STRIP
         d.rect("li1.drawing", real_left, bus_low, real_right, bus_high)
-        npc = NPC_GROW
-        d.rect("npc.drawing", real_left, gate_licon_low - npc, real_right, gate_licon_high + npc)
+        d.rect("npc.drawing", real_left, gate_licon_low - NPC_GROW, real_right, gate_licon_high + NPC_GROW)
 
         # Dummy gates tie down to VSS
         dummy_low = -(GATE_CONTACT + licon)
         for finger in dummies:
             centre = finger.x + length // 2
             d.rect("poly.drawing", finger.x, dummy_low - rule("licon.8a"), finger.x + length, width + rule("poly.8"))
-            if head > length:
-                d.box("poly.drawing", centre, dummy_low - 80 + (licon + 160) // 2, head, licon + 160)
-            d.box("licon1.drawing", centre, dummy_low + licon // 2, licon, licon)
-            d.rect("npc.drawing", centre - licon // 2 - npc, dummy_low - npc, centre + licon // 2 + npc, dummy_low + licon + npc)
+            gate_contact(d, centre, dummy_low, length)
+            d.rect("npc.drawing", centre - licon // 2 - NPC_GROW, dummy_low - NPC_GROW,
+                   centre + licon // 2 + NPC_GROW, dummy_low + licon + NPC_GROW)
             d.box("li1.drawing", centre, dummy_low + licon // 2, licon, licon + 2 * LI_OVER)
             d.box("mcon.drawing", centre, dummy_low + licon // 2, mcon, mcon)
             d.rect("met1.drawing", finger.x - STRIP // 2 - strip_metal // 2, VSS_TOP - 100,
@@ -222,3 +216,12 @@ class Mirror(Cell):
         d.rect("met1.drawing", row_left, VSS_TOP - VSS_HEIGHT, row_right, VSS_TOP)
         d.pin("met1", "VSS", row_left, VSS_TOP - VSS_HEIGHT, row_right, VSS_TOP)
         return d
+
+
+def gate_contact(d, centre, low, length):
+    """Poly contact on a gate finger, on a wider poly head where the finger is too narrow to hold it."""
+    licon, over = rule("licon.1"), rule("licon.8a")
+    head = licon + 2 * rule("licon.8")
+    if head > length:
+        d.box("poly.drawing", centre, low - over + (licon + 2 * over) // 2, head, licon + 2 * over)
+    d.box("licon1.drawing", centre, low + licon // 2, licon, licon)
