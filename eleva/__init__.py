@@ -1,4 +1,4 @@
-from .cells import GuardRing, Mirror, Unit
+from .cells import Decap, GuardRing, Mirror, Pocket, ResArray, Unit
 from .errors import GeometryError
 
-__all__ = ["GeometryError", "GuardRing", "Mirror", "Unit"]
+__all__ = ["Decap", "GeometryError", "GuardRing", "Mirror", "Pocket", "ResArray", "Unit"]
