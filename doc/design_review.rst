@@ -140,36 +140,220 @@ Two claims from the readers were set aside.
 - A pfet_01v8_lvt start-up switch read as a fault is kept as design guidance instead, because
   no part of the plan used such a switch.
 
-Second reading of the plan
+Review of the plan's second version
+-----------------------------------
+
+A second review of the first plan found three cases by reading and arithmetic, and nothing was
+simulated (DR12 to DR14). They changed the plan's specification and its order of work. One more
+reader then took the request and the changed plan alone, recomputed the budgets and ran four
+single runs of the stage probe (DR15 to DR18). Each case was checked by hand before the plan was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR12
+     - high
+     - Mismatch between the reference's core and its mirror to the branches moves all four branch
+       currents by one factor. The devK_pct rows divide by I_1, so the error cancels there, and
+       gain, bandwidth and supply current were simulated without mismatch. One mirror step from
+       the core with 20 um^2 of nfet_01v8_lvt at ss_cold has 5.5 % sigma (32 x 5.456 mV um x
+       sqrt(2/20)). A part at -3 sigma carries about 17 % less current in every branch, and the
+       stage's gain falls by about 1.6 dB (12.7 dB to 11.1 dB) while every row passes.
+     - The project adds rows of its own that gate CI like the locked ones. core_spread holds the
+       sigma of I_1 within the study's budget, and gain_mismatch, bandwidth_mismatch and
+       supply_mismatch hold the mean minus or plus 3 sigma of 30 samples to the locked limits.
+       The core and its mirror to the branches are sized from that budget.
+     - The spread budget table of the study (``doc/study.rst``) gives the core's sigma budget.
+       The four rows are written in ``signoff/bias.toml`` and ``signoff/ifamp.toml``, and the
+       stage's three run on its schematic. core_spread reads the reference's branch bench, which
+       comes with the reference at schematic level (step 6).
+   * - DR13
+     - high
+     - At each crossing a block ran only its shortest bench, an operating point (ifamp_supply for
+       the stage, bias_branches for the reference). An operating point cannot show a loss of gain,
+       and with ``.nodeset`` it cannot show a failed start-up, so a mirror out of saturation or a
+       reference that never starts passes. At ss and -40 C with low passives the thresholds are
+       those of ss_cold while the current is 1.15/0.85 = 1.35 times higher, so that crossing has
+       less headroom than any CI corner.
+     - Every bench that a binding row reads (bias_startup, bias_branches, ifamp_ac, ifamp_supply
+       and ifamp_offset) runs at every crossing and is held to its rows' limits.
+     - Not built yet. The crossings record (``doc/crossings.rst``) with the commands that made
+       it will cover it, for the reference in step 6 and for the stage in step 8.
+   * - DR14
+     - high
+     - The reference was to be laid out in step 7, before the study of the stage it feeds in
+       step 8, and no bias row limited its current. With 2 uA a leg at tt in four branches, two
+       core legs and one leg driving the gates, the seven legs draw 14 uA at tt and 22.4 uA at
+       ff_hot. With the stage's 16 uA at ff_hot the total is 38.4 uA against the 30 uA row. The
+       branches' direction and load voltage were open as well.
+     - The stage's study moves ahead of the reference. It fixes each branch's direction, current
+       and load voltage and the reference's current budget at ff_hot, which the project row
+       reference_current holds. The study went to step 5 here and to step 4 with the headroom
+       change below.
+     - The study (``doc/study.rst``) fixes the branches and the reference's budget, and
+       reference_current is written in ``signoff/bias.toml``. Its bench, bias_supply, comes with
+       the reference at schematic level (step 6).
+   * - DR15
+     - high
+     - The stage's own input devices set its current against their bias replica. At ss and -40 C
+       the probe's NMOS (7 um^2, gm/ID 29.4) gives the stage current 4.3 % sigma with a perfect
+       replica and 7.4 % with a replica of equal size. Gain moves by 6.1 dB per unit of ln(I) on
+       the probe, so at -3 sigma it is 11.9 dB or 11.3 dB with no core mismatch at all.
+     - The study budgets the gain lost at -3 sigma over the input devices, their replica,
+       branch 1, the core and extraction. The input devices are sized for it first, and bandwidth
+       is proved again with their larger input load.
+     - The spread budget table of the study (``doc/study.rst``), and gain_mismatch at tt and
+       ss_cold on the stage's schematic.
+   * - DR16
+     - high
+     - The supply benches read only the current from VDD, and the sources that hold the spare
+       branch outputs were not counted. With sinking branches, 2 uA a leg at tt and seven legs,
+       ifamp_supply reads 28.8 uA at ff_hot where the true total is 38.4 uA, and passes.
+     - Every holding source's current is counted in either direction. A sinking branch's holding
+       source is returned to the measured VDD node, so its current passes through the meter as a
+       sourcing branch's does.
+     - Two test decks, one with a sourcing and one with a sinking held branch, whose supply
+       reading must equal a hand-worked total.
+   * - DR17
+     - medium
+     - ``make check-sizing`` allowed 1 dB on gain, 20 % on poles and 10 % on currents. Those
+       exceed the margins that the study divides (0.7 dB, 12.7 % and 10 %), and no spread was
+       compared. The stage's SPICE first appeared in step 8.
+     - The tolerances are 0.3 dB on gain, 10 % on poles and 5 % on currents and gm. The predicted
+       sigma of I_1 and of the stage current must fall within a factor of 1.3 of a 30-sample
+       Monte Carlo. The study's budgets come from ngspice runs of each candidate's generated
+       SPICE, whose writer now comes with the study in step 4.
+     - Not built yet. ``make check-sizing`` with a case just past each tolerance will cover it
+       (step 5). The budgets in the study (``doc/study.rst``) come from runs of the candidates'
+       generated SPICE.
+   * - DR18
+     - medium
+     - The CI budget of 100 core-minutes assumed 1.67 busy cores. The only whole run under
+       ``taskset -c 0,1`` kept 1.29 busy, so 100 core-minutes would take 78 minutes, and the new
+       rows add about 211 runs on extracted netlists.
+     - The budget is 45 minutes of wall time for a whole ``.ci/run`` under ``taskset -c 0,1``,
+       measured again on every landing that adds benches, samples or faults. Samples stay at 30.
+     - ``.ci/run`` prints each stage's CPU and wall time. Every landing that adds benches,
+       samples or faults gives a whole run under ``taskset -c 0,1`` in its closing note.
+
+This reader did not check the reference's start-up against the branch gate capacitance, the
+stability of the common-mode loop, extracted parasitics or the crossings at 0.5 V. Those stay
+with the study and the reference's benches.
+
+Review of the headroom change
+-----------------------------
+
+A probe of the stage with kit parts showed that its NMOS gate bias must sit at 0.608 V at
+ss_cold, above the supply. The plan then named headroom at ss_cold as the design's main
+contradiction, listed the levers, and moved the stage's study ahead of the sizing module. One
+reader took the request and the changed plan alone and ran eight short ngspice decks at tt, ss
+and ff, with the corner currents scaled by hand. The kit's ss section has nominal resistors, so
+the high-resistor corner was not simulated. Each case was checked against the reader's tables
+before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR19
+     - high
+     - A rule of 100 mV across a mirror output passed a pfet_01v8_lvt branch of 960 um^2 that
+       delivers 11 % (L 4) to 25 % (L 1) too little current at ss and -40 C. At -11 % the stage's
+       bandwidth is about 33.8 MHz. The branch rows hold all four outputs at one voltage and
+       cannot see the error.
+     - Headroom is stated as each mirror output's current error at its real load voltage against
+       its own diode, at every corner. The error fits inside the spread budget, or the diode side
+       is held at the load's voltage, or the output is cascoded.
+     - The headroom table of the study (``doc/study.rst``), and ifamp_ac at ss_cold on the
+       stage's schematic fed by a real branch.
+   * - DR20
+     - high
+     - Forward body bias of 0.4 V leaves 79 mV for the probe's bias diode at ss_cold, and 68 mV
+       at the low-passives crossing. A body at 0.5 V draws about 40 nA per um^2 of grounded n+ at
+       ff_hot. The parasitic vertical NPN's collector current makes up 73 % of that, and
+       extraction does not see it.
+     - The block makes the body voltage at each corner, falling towards zero at ff_hot. The
+       grounded n+ area in a pocket is budgeted, and the supply figure adds a junction and NPN
+       term for each pocket, checked by a hand calculation.
+     - The body-voltage table of the study (``doc/study.rst``). Where the study chooses a deep
+       n-well pocket, the pocket term of ifamp_supply is held against a hand calculation.
+   * - DR21
+     - high
+     - No length of a sourcing pfet_01v8_lvt branch array works at both extremes. L 2 and L 4
+       leave the core's output less than 100 mV at ss_cold, and L 1 delivers 58 % too much
+       current at ff_hot.
+     - The study sets the branch direction and density from runs at both extremes. A sinking
+       nfet_01v8_lvt array is one option (240 um^2 at L 5 sits at 0.428 V at ss_cold).
+     - The branch table of the study (``doc/study.rst``) at tt, ss_cold and ff_hot.
+   * - DR22
+     - medium
+     - The study in step 4 needed res_xhigh_po, MIM capacitors and the deep n-well pocket, which
+       came only in step 5, and the reference's netlist, which came in step 6.
+     - ResArray, Decap and the pocket come in step 4 as typed classes with SPICE views, with the
+       reference's core and one branch at schematic level. Their layouts follow in step 5.
+       Extraction's share of each margin is held in reserve and confirmed once the layouts exist.
+     - The netlists of the study's candidates and of the reference's core and branch, which are
+       built from those classes.
+   * - DR23
+     - medium
+     - The probe with kit parts passes the locked rows but fails the project's spread rows. Its
+       stage current has 22 % sigma at tt, which gives about 40 uA at mean plus 3 sigma at ff_hot
+       and a bandwidth below 35 MHz at ss_cold. Headroom and spread pull on the same bias
+       devices.
+     - The plan names those rows as failing in the probe. The study closes headroom and spread
+       together, in the same candidate runs, with 30 samples at ss_cold and ff_hot.
+     - The 30-sample runs of the study (``doc/study.rst``), and gain_mismatch,
+       bandwidth_mismatch and supply_mismatch on the chosen stage's schematic.
+
+This reader did not check start-up against the 2 us row, the beta multiplier as a whole circuit,
+a true simulation of the high-resistor corner, latch-up, the bias of the PMOS n-well, the
+pocket's DRC or offset.
+
+Found by the schematic probes
+-----------------------------
+
+The schematic probes are not reviews. One of them, the loop-biased stage run again with a
+composite reference resistor, found a fault in how every simulation of the plan is made, so it is
+entered here with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR24
+     - high
+     - ngspice 45 drops the temperature coefficients of res_xhigh_po, because the kit writes the
+       resistor's body as an expression of node voltages. A 147 kohm part reads 147.300, 147.305
+       and 147.289 kohm at -40, 27 and 85 C. Every corner run that signoff makes therefore holds
+       the reference resistor and the loads flat in temperature, which overstates the bandwidth
+       at ss_cold by about 16 % and understates the current at ff_hot by about 17 %. The
+       loop-biased stage probe gave 11.81 dB and 35.0 MHz at ss on the plain model, and 12.41 dB
+       and 32.4 MHz with the coefficient restored.
+     - The study sizes to the restored coefficient. ``make check-tc`` reruns every binding bench
+       at ss_cold and ff_hot with a model that ``tools/restore_tc.py`` generates from the kit's
+       own model file, and holds each row's limit. A pending row whose reason starts with
+       ``tool:`` records what signoff cannot judge.
+     - ``make check-tc``, and a test of ``tools/restore_tc.py`` that a 147 kohm part moves by the
+       kit's coefficient between -40 and 85 C.
+
+Review of the chosen stage
 --------------------------
 
-A second reading of the architecture plan found three cases. They rest on reading and arithmetic,
-and nothing was simulated. All three hold.
-
-**Core mismatch moves every branch together.** A mismatch between the reference core and its
-mirror to the branches shifts all four branch currents by one factor, and no row sees it. The
-devK_pct rows divide by I_1, where the error cancels, and gain, bandwidth and supply current are
-simulated without mismatch. Take one mirror step from the core with 20 um^2 of nfet_01v8_lvt at
-ss_cold. Its sigma is 32 x 5.456 mV x sqrt(2/20), or 5.5 %. A part at -3 sigma carries about 17 %
-less current in every branch. In weak inversion the stage's gm falls by the same fraction and the
-gain by about 1.6 dB (12.7 dB to 11.1 dB), below the 12 dB row. We will give I_1 a sigma budget,
-size the core and its mirror to the branches from it, and add project rows for gain, bandwidth
-and supply current with mismatch at mean plus and minus 3 sigma. This is not built yet and is
-listed in the pending list as ``eleva:spec:ifamp_mismatch_rows``.
-
-**The crossings run only the shortest bench.** At each crossing a block runs only its shortest
-bench (the supply operating point for ``ifamp``, the branch operating point for ``bias``). An
-operating point cannot show a loss of gain, and it cannot show a failed start-up because it uses
-``.nodeset``. At ss and -40 C with low passives the thresholds are those of ss_cold, while the
-current is 1.15/0.85 = 1.35 times higher. That corner has less headroom than any CI corner. Every
-crossing will run bias_startup, bias_branches, ifamp_ac and ifamp_supply against their rows'
-limits. This is not built yet and is listed as ``eleva:crossings:every_bench``.
-
-**The reference is laid out before its load is known.** The reference's layout is step 7 and the
-study of the stage it feeds is step 8, while no bias row limits current. For example, with 2 uA a
-leg at tt in four branches, two core legs and one leg driving the gates, the seven legs draw 14
-uA at tt and 22.4 uA at ff_hot. With the stage's 16 uA at ff_hot the total is 38.4 uA against the
-30 uA supply row. The stage's paper study will move ahead of step 6 and fix each branch's
-direction, current and load voltage, and the reference will get its own current limit at ff_hot.
-This is not built yet and is listed as ``eleva:spec:bias_current_budget``. We will take the
-stage's paper study ahead of the reference schematic.
+The review of the chosen stage's topology follows here in the same table form.
