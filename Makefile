@@ -7,7 +7,7 @@ timed = /usr/bin/time -f "time $(1): %e s wall, %U s user, %S s system"
 BLOCK ?= primitives
 CONFIGS := primitives bias ifamp
 
-.PHONY: venv views signoff test clean
+.PHONY: venv views signoff check-tc test clean
 
 venv: $(VENV)/.installed
 
@@ -37,6 +37,14 @@ views: venv
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:2 --unit-w 7 --l 20 --dummies --name mirror_longest --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ptap --around build/mirror_longest.gds >/dev/null
 
+	# blocks, written as schematics until their layouts are drawn
+	$(ELEVA) block bias --vdd 0.6 --branches 4 --out build/ >/dev/null
+	$(ELEVA) block ifamp_stage --vdd 0.6 --out build/ >/dev/null
+
+# OWN CHECKS
+check-tc: views
+	PYTHONPATH=. $(VENV)/bin/python -m eleva.checks.tc
+
 # SIGN-OFF
 signoff: views
 	signoff run signoff/$(BLOCK).toml
@@ -47,6 +55,7 @@ test: views
 		$(call timed,signoff $$config) signoff run signoff/$$config.toml | tee build/signoff-$$config.out; \
 	done
 	tail -n 1 build/signoff-primitives.out | grep -q "^SIGNOFF PASS"
+	$(call timed,check-tc) env PYTHONPATH=. $(VENV)/bin/python -m eleva.checks.tc | tee build/check-tc.out
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 

@@ -2,8 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks import ReferenceCore
+from .blocks.write import write
 from .cells import GuardRing, Mirror, Unit
 from .errors import GeometryError
+
+VDD = 0.6
 
 
 def ratio_of(text):
@@ -22,6 +26,15 @@ def mirror(args):
 def ring(args):
     cell = GuardRing(kind=args.kind, around=args.around, spacing=args.spacing, name=args.name, cell=args.cell)
     return cell, args.out or str(Path(args.around).parent)
+
+
+def block(args):
+    if args.vdd != VDD:
+        raise GeometryError("vdd", args.vdd, f"the blocks are sized for {VDD} V")
+    if args.block_kind == "bias":
+        return ReferenceCore(branches=args.branches, name=args.name), args.out
+    from .blocks.stage import candidate
+    return candidate(args.candidate, name=args.name), args.out
 
 
 def parser():
@@ -49,6 +62,22 @@ def parser():
     one.add_argument("--name")
     one.add_argument("--out")
     one.set_defaults(build=ring)
+
+    # Blocks are written as schematics only until their layouts are drawn
+    made = kinds.add_parser("block", help="write a block's SPICE view and its bench parameters")
+    blocks = made.add_subparsers(dest="block_kind", required=True)
+    one = blocks.add_parser("bias", help="constant-gm reference with its sinking branches")
+    one.add_argument("--vdd", type=float, default=VDD)
+    one.add_argument("--branches", type=int, default=4)
+    one.add_argument("--name")
+    one.add_argument("--out", default="build/")
+    one.set_defaults(build=block, writer=write)
+    one = blocks.add_parser("ifamp_stage", help="one IF gain stage with its bias network")
+    one.add_argument("--vdd", type=float, default=VDD)
+    one.add_argument("--candidate", default="chosen", help="a candidate of the sizing study")
+    one.add_argument("--name")
+    one.add_argument("--out", default="build/")
+    one.set_defaults(build=block, writer=write)
     return top
 
 
@@ -56,7 +85,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         cell, out = args.build(args)
-        for path in cell.write(out):
+        paths = args.writer(cell, out) if hasattr(args, "writer") else cell.write(out)
+        for path in paths:
             print(path)
     except GeometryError as error:
         print(f"eleva: {error}", file=sys.stderr)

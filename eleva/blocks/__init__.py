@@ -1,0 +1,2 @@
+from .netlist import DiffResistor, Fet, Netlist
+from .reference import ReferenceCore
