@@ -3,55 +3,56 @@ from pathlib import Path
 
 import pytest
 
+from eleva.blocks.stage import ReplicaLoopStage
 from kit import header, ngspice, printed
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 BENCHES = REPO / "benches"
 
-# Hand figures from the kit's parameter files: sheet values at each corner, res_generic_nd's coefficient
-SHEET = {"tt": (2000, 120), "ss_cold": (2300, 132), "ff_hot": (1700, 108)}
 KELVIN = {"tt": 300.15, "ss_cold": 233.15, "ff_hot": 358.15}
-TC1_ND, TC2_ND = 1.422e-3, 6.569e-7
+STAGE = ReplicaLoopStage()
 
 
-def standin_feed(corner, share, restored):
-    """Feed current over ib_tt for the stand-in reference, by hand."""
-    rs, rdn = SHEET[corner]
-    celsius = KELVIN[corner] - 273.15
-
-    # The kit's body coefficient follows the sheet value, -1.47e-3 - 5e-7 * rs
-    def xhigh(t, sheet):
-        return 1 + restored * ((-1.47e-3 - 5e-7 * sheet) * (t - 25) + 2.7e-6 * (t - 25) ** 2)
-
-    def ndiff(t):
-        return 1 + TC1_ND * (t - 30) + TC2_ND * (t - 30) ** 2
-
-    at_tt = share * xhigh(27, 2000) + (1 - share) * ndiff(27)
-    here = share * rs / 2000 * xhigh(celsius, rs) + (1 - share) * rdn / 120 * ndiff(celsius)
-    return 2 * KELVIN[corner] / 300.15 * at_tt / here
+def resistors(corner, tmp_path):
+    """The reference resistor's two parts at a corner, by a simulation of their own."""
+    xhigh_l, (nd_w, nd_l) = STAGE.reference_xhigh_l, STAGE.reference_nd
+    output = ngspice(tmp_path, "\n".join([
+        "reference resistor parts", header(corner),
+        "I1 0 a 1u", f"X1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={xhigh_l}",
+        "I2 0 b 1u", f"X2 b 0 0 sky130_fd_pr__res_generic_nd w={nd_w} l={nd_l}",
+        ".control", "op", 'echo "rx = $&v(a)"', 'echo "rn = $&v(b)"', ".endc", ".end", ""]))
+    return printed(output, "rx") * 1e6, printed(output, "rn") * 1e6
 
 
-def standin_deck(corner, share, restored):
+def standin_deck(corner, restored, nd_on=1):
     return "\n".join([
-        "stand-in reference feed", header(corner),
-        f".param tc_restored = {restored}", ".param ib_tt = 1u", f".param rx_share = {share}",
+        "stand-in reference feed", header(corner), f".param tc_restored = {restored}",
+        STAGE.bench_text().replace(".param ref_nd_on = 1", f".param ref_nd_on = {nd_on}"),
         f".include {BENCHES / 'reference_standin.spice'}",
         "Vdd vdd 0 0.6", "Vb b 0 0.3", "X1 vdd 0 b b b b reference_standin",
         ".control", "op", "let feed = @b.x1.bfeed[i] * 1e6", 'echo "feed_ua = $&feed"', ".endc", ".end", ""])
 
 
+def test_reference_resistor_values_at_tt(tmp_path):
+    assert resistors("tt", tmp_path) == pytest.approx(STAGE.reference_r_tt, rel=2e-3)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-@pytest.mark.parametrize("share, restored", [(1, 0), (1, 1), (0.4, 0), (0.4, 1)])
-def test_standin_follows_the_reference_law(tmp_path, corner, share, restored):
-    output = ngspice(tmp_path, standin_deck(corner, share, restored))
-    assert printed(output, "feed_ua") == pytest.approx(standin_feed(corner, share, restored), rel=1e-3)
+def test_standin_follows_the_reference_law(tmp_path, corner):
+    # I = ib_tt * T / 300.15 K * R(tt) / R(corner), R from the two parts simulated on their own
+    rx, rn = resistors(corner, tmp_path / "r")
+    hand = 2 * STAGE.branch_tt * 1e6 * KELVIN[corner] / 300.15 * sum(STAGE.reference_r_tt) / (rx + rn)
+    output = ngspice(tmp_path, standin_deck(corner, 0))
+    assert printed(output, "feed_ua") == pytest.approx(hand, rel=2e-3)
 
 
-def test_standin_law_at_the_extremes():
-    # res_xhigh_po alone with its coefficient: the plan's 0.57 and 1.60 of the current at tt
-    assert standin_feed("ss_cold", 1, 1) / 2 == pytest.approx(0.57, abs=0.03)
-    assert standin_feed("ff_hot", 1, 1) / 2 == pytest.approx(1.60, abs=0.03)
+@pytest.mark.parametrize("corner, factor", [("ss_cold", 0.57), ("ff_hot", 1.60)])
+def test_standin_on_res_xhigh_po_alone_with_its_coefficient(tmp_path, corner, factor):
+    # the plan's current scale for a plain res_xhigh_po reference with the kit's coefficient
+    at_tt = printed(ngspice(tmp_path / "tt", standin_deck("tt", 1, nd_on=0)), "feed_ua")
+    here = printed(ngspice(tmp_path / corner, standin_deck(corner, 1, nd_on=0)), "feed_ua")
+    assert here / at_tt == pytest.approx(factor, abs=0.03)
 
 
 # SUPPLY COUNTING
@@ -70,7 +71,8 @@ Rn OUTN VSS 1meg
 Vct ct VSS {body}
 .ends ifamp_stage
 """
-PARAMETERS = ".param tc_restored = 0\n.param ib_tt = 1u\n.param rx_share = 1\n.param npn_a = 10n\n.param npn_n = 1.377\n"
+PARAMETERS = ".param tc_restored = 0\n.param ib_tt = 1u\n.param ref_xhigh_l = 20\n.param ref_nd_w = 0.42\n.param ref_nd_l = 100\n" \
+    ".param ref_nd_on = 0\n.param ref_rx_tt = 147305\n.param ref_rn_tt = 1\n.param npn_a = 10n\n.param npn_n = 1.377\n"
 
 
 def supply_run(tmp_path, corner, body):

@@ -6,7 +6,7 @@ from ..cells.pocket import Pocket
 from ..cells.resarray import ResArray
 from ..cells.unit import Unit
 from ..errors import GeometryError
-from .netlist import DIFFUSION_UM, Fet, Netlist
+from .netlist import DIFFUSION_UM, DiffResistor, Fet, Netlist
 from .reference import count
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "IB"]
@@ -47,7 +47,9 @@ class ReplicaLoopStage:
     well_cap: Decap = Decap(w=10, l=10, name="well_cap")
     pocket: Pocket = Pocket(pwell_w=12.5, pwell_l=12.5, name="nmos_pocket")
     branch_tt: float = 0.22e-6                 # branch current at tt
-    rx_share: float = 0.22                     # res_xhigh_po share of the reference resistor at tt
+    reference_xhigh_l: float = 13              # the reference resistor: res_xhigh_po W 0.35 of this length
+    reference_nd: tuple = (0.42, 1113)         # in series with res_generic_nd of this W and L
+    reference_r_tt: tuple = (95674, 305629)    # both parts' ohms at tt and 27 C, from ngspice
     name: str = None
     loop_break: bool = False                   # ports Y and YB in place of the loop's inner node
 
@@ -67,7 +69,11 @@ class ReplicaLoopStage:
             raise GeometryError("load", self.load, "an even number of segments with one centre tap")
         if self.load.taps[0] != self.load.segments // 2:
             raise GeometryError("load.taps", self.load.taps, f"({self.load.segments // 2},), the centre")
-        for field, low, high in (("branch_tt", 0.05e-6, 2e-6), ("rx_share", 0.0, 1.0)):
+        DiffResistor(*self.reference_nd)
+        if not (isinstance(self.reference_r_tt, tuple) and len(self.reference_r_tt) == 2
+                and all(isinstance(r, (int, float)) and r > 0 for r in self.reference_r_tt)):
+            raise GeometryError("reference_r_tt", self.reference_r_tt, "two resistances in ohms, res_xhigh_po first")
+        for field, low, high in (("branch_tt", 0.05e-6, 2e-6), ("reference_xhigh_l", 0.5, 1000)):
             value = getattr(self, field)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
                 raise GeometryError(field, value, f"from {low:g} to {high:g}")
@@ -138,7 +144,13 @@ class ReplicaLoopStage:
         return "\n".join([
             f"* bench parameters of {self.cell_name}, written by eleva",
             f".param ib_tt = {self.branch_tt:g}",
-            f".param rx_share = {self.rx_share:g}",
+            "* the reference's resistor, for the stand-in's constant-gm law",
+            f".param ref_xhigh_l = {self.reference_xhigh_l:g}",
+            f".param ref_nd_w = {self.reference_nd[0]:g}",
+            f".param ref_nd_l = {self.reference_nd[1]:g}",
+            ".param ref_nd_on = 1",
+            f".param ref_rx_tt = {self.reference_r_tt[0]:g}",
+            f".param ref_rn_tt = {self.reference_r_tt[1]:g}",
             "* coupling bottom plates, 10 % on each input",
             f".param cbottom = {0.1 * coupling:.4g}",
             "* collector current of the pocket's parasitic NPN at 0.5 V of body bias",
