@@ -1,0 +1,427 @@
+Sizing study of the IF stage
+============================
+
+The IF stage is a current-reuse stage whose current is set by a loop around a stacked PMOS
+replica. Per side an NMOS group and a PMOS group share one current, and both gates are
+AC-coupled from the input, so the stage has the gm of both devices for its current. The NMOS
+gates and the deep n-well pocket that holds the NMOS take their DC from the centre tap of the
+res_xhigh_po load, so the stage sets its own output common mode without an amplifier. Branch 1 of
+the reference sinks its current through four strings of sixteen PMOS units, each unit equal to a
+core PMOS unit, and a two-stage loop moves the PMOS gates and n-wells (vgp) until the strings
+carry it. The core then runs at about twenty times the branch current. The reference resistor is
+res_xhigh_po in series with res_generic_nd, whose coefficients cancel, so the current moves 1.69
+times between ss_cold and ff_hot instead of 2.8 times.
+
+The stage is ``ReplicaLoopStage`` in ``eleva/blocks/stage.py`` and is written by
+``eleva block ifamp_stage``. Its figures below come from the project's benches on its schematic,
+with the reference stood in by an ideal current that follows the reference resistor's own law
+(``benches/reference_standin.spice``). Extraction's share of each margin is held in reserve, as
+the last section says.
+
+The stage
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 22 30
+
+   * - Element
+     - Device
+     - Size
+     - Connection
+   * - Core NMOS
+     - nfet_01v8_lvt
+     - W 5 L 0.35, 2 units a side
+     - drains at the outputs, sources at VSS, bodies on ct (pocket)
+   * - Core PMOS
+     - pfet_01v8_lvt
+     - W 1.5 L 0.35, 8 units a side
+     - drains at the outputs, sources at VDD, gates and n-wells on vgp through the gate bias
+   * - Replica
+     - pfet_01v8_lvt
+     - W 1.5 L 0.35, 4 strings of 16
+     - from VDD to IB, gates and n-wells on vgp
+   * - Loop stage A
+     - nfet_01v8_lvt
+     - W 0.42 L 0.35, load res_xhigh_po L 84
+     - gate IB, drain y, body ct
+   * - Loop stage B
+     - nfet_01v8_lvt
+     - W 2 L 0.5, load res_xhigh_po 4 x L 55
+     - gate y, drain vgp
+   * - Loop capacitor
+     - cap_mim_m3_1
+     - 4 x 30 by 30 um (7.3 pF)
+     - IB to VSS, dominant pole of the loop
+   * - vgp capacitor
+     - cap_mim_m3_1
+     - 10 by 10 um
+     - vgp to VSS
+   * - Coupling
+     - cap_mim_m3_1
+     - 8 by 8 um (NMOS), 7 by 7 um (PMOS)
+     - each input to its gates
+   * - Gate bias
+     - res_xhigh_po
+     - 4 x L 87.5 each
+     - NMOS gates to ct, PMOS gates to vgp
+   * - Load
+     - res_xhigh_po
+     - L 14 a side, centre tap ct
+     - OUTP, ct, OUTN
+
+Every unit is its own instance, because a wide multi-finger device falls into another model bin
+than its one-unit replica. Every transistor carries its junction areas. The pocket's p-well is ct
+and its deep n-well sits at VDD. The ports are INP, INN, OUTP, OUTN, VDD, VSS and IB.
+
+Corners
+-------
+
+The rows are judged by signoff on ngspice's plain res_xhigh_po model, which holds the part flat in
+temperature. ``make check-tc`` reruns them at ss_cold and ff_hot with the kit's coefficient
+restored in the model, and the stage is sized to that. The total counts the stand-in reference
+(core legs, start-up pull-up, diode feed and four branches) and the pocket's NPN term.
+
+.. list-table:: Restored coefficient (``make check-tc``, ``python3 tools/study/replica_loop.py``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+     - Output CM (V)
+     - Loop gain, unity, phase margin
+   * - tt
+     - 14.04
+     - 387
+     - 51.9
+     - 51.5
+     - 18.87
+     - 20.38
+     - 0.442
+     - 50.4 dB, 0.60 MHz, 73 deg
+   * - ss_cold
+     - 13.58
+     - 260
+     - 48.8
+     - 48.5
+     - 13.68
+     - 14.85
+     - 0.483
+     - 49.6 dB, 0.45 MHz, 76 deg
+   * - ff_hot
+     - 13.42
+     - 580
+     - 58.6
+     - 58.1
+     - 23.16
+     - 24.96
+     - 0.409
+     - 45.4 dB, 0.47 MHz, 65 deg
+
+.. list-table:: Plain model, as signoff runs it (``signoff sim signoff/ifamp.toml ac supply --schematic --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+   * - tt
+     - 14.04
+     - 387
+     - 51.9
+     - 51.5
+     - 18.87
+     - 20.38
+   * - ss_cold
+     - 13.17
+     - 306
+     - 52.9
+     - 52.6
+     - 14.29
+     - 15.52
+   * - ff_hot
+     - 13.76
+     - 505
+     - 55.1
+     - 54.6
+     - 22.52
+     - 24.28
+
+The tt figures are the same in both runs. The restored coefficient moves the ss_cold gain up and
+its bandwidth down, and the ff_hot current up, as the plan's model trap says. The lowest gain is
+13.17 dB (plain, ss_cold) and the lowest bandwidth 48.5 MHz (restored, ss_cold). The highest total
+is 24.96 uA (restored, ff_hot).
+
+Bias nodes and mirrors
+----------------------
+
+Every bias node and body, from ``python3 tools/study/replica_loop.py`` with the coefficient
+restored. The deep n-well sits at VDD at every corner, and stage B's body at VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ct, NMOS gates, NMOS bodies and pocket
+     - 0.441
+     - 0.483
+     - 0.401
+   * - vgp, PMOS gates and n-wells
+     - 0.278
+     - 0.111
+     - 0.438
+   * - IB, branch load voltage and stage A gate
+     - 0.406
+     - 0.429
+     - 0.382
+   * - y, stage A drain and stage B gate
+     - 0.447
+     - 0.538
+     - 0.351
+   * - nb, the stand-in's branch diode
+     - 0.378
+     - 0.442
+     - 0.323
+
+Headroom at ss_cold is the voltage each device keeps across it against the 80 mV (4 UT) that
+weak-inversion saturation needs there. The core PMOS keeps 0.117 V (VDD minus the output common
+mode), stage B keeps 0.111 V (vgp), the core NMOS 0.483 V, stage A 0.538 V and branch 1 0.429 V.
+Every bias node sits between 0.111 and 0.538 V, so no node needs a voltage near the supply. The
+replica strings act as one long device, and their lowest unit runs at 53 mV by design.
+
+Each mirror output's current error at its real load voltage against its own diode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Branch 1 at IB against the branch diode at nb
+     - +0.41 %
+     - -0.24 %
+     - +0.75 %
+   * - Core PMOS unit over replica string current
+     - 20.60
+     - 19.67 (-4.5 %)
+     - 21.12 (+2.5 %)
+
+The core's ratio to the strings moves with the corner because the strings and the core see
+different drain voltages. That error is systematic and is in every corner figure above. With the
+composite reference it brings the stage current's swing from ss_cold to ff_hot to 1.69.
+
+Spread budget
+-------------
+
+Four sources move the stage's current, and through it gain and bandwidth: the input devices
+against their replica, branch 1's mirror, the reference core, and extraction. The stage current
+sigma below is from ``python3 tools/study/replica_loop.py --samples 30`` (restored coefficient,
+seed 20261220). The first column holds the core fixed, and the second draws the core at its
+budget of 2 % in the stand-in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage current sigma, core fixed
+     - Branch 1 sigma, core fixed
+     - Stage current sigma, core at 2 %
+   * - tt
+     - 3.44 %
+     - 0.99 %
+     - 3.67 %
+   * - ss_cold
+     - 4.07 %
+     - 1.20 %
+     - 4.26 %
+   * - ff_hot
+     - 2.92 %
+     - 0.85 %
+     - 3.16 %
+
+At ss_cold the 16 core PMOS units against the 64-unit replica give about 3.9 %, branch 1 about
+1.2 % and the core its 2 % budget, about 4.5 % in all. The 30-sample runs read 4.26 %, within
+their own sampling error of about 13 %. Gain moves about 6 dB per unit of ln(I), so 3 sigma of
+4.5 % costs about 0.8 dB.
+
+The mismatch rows under both models, 30 samples with the core drawn at 2 % (``signoff run
+signoff/ifamp.toml`` and ``make check-tc``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Target
+     - Plain model
+     - Restored
+   * - gain, mean minus 3 sigma
+     - 12 dB
+     - 12.5 dB
+     - 12.36 dB (ss_cold)
+     - 12.79 dB (ss_cold)
+   * - bandwidth, mean minus 3 sigma
+     - 35 MHz
+     - 37 MHz
+     - 46.6 MHz (tt)
+     - 44.3 MHz (ss_cold)
+   * - supply, mean plus 3 sigma
+     - 30 uA
+     - 29 uA
+     - 26.95 uA (ff_hot)
+     - 28.18 uA (ff_hot)
+   * - offset, 3 sigma
+     - 20 mV
+     - 15 mV
+     - 13.8 mV (tt)
+     - 14.1 mV (ff_hot)
+
+Gain at mean minus 3 sigma misses its 12.5 dB target by 0.14 dB on the plain model and meets it
+with the coefficient restored. Every limit holds with at least 0.36 dB, 9.3 MHz, 1.8 uA and 5.9 mV
+to spare. We hold that spare for extraction: the coupling capacitors' bottom plates are already in
+the benches at 10 %, and the wiring on the outputs and the n-well and pocket capacitances are not.
+
+The reference's core must therefore keep sigma/mean of I_1 within 2 % at tt and ss_cold (row
+core_spread). Today's reference sizing gives 6.4 % at tt and 7.2 % at ss_cold (``signoff sim
+signoff/bias.toml branches --schematic``). Enlarging the core closes the spread but not start-up.
+A sizing with M1 at 8 units of W 10 L 8, the NMOS mirror at 8 units a side and a composite
+resistor reached 1.32 and 1.51 % and then took more than 4 us to start on the 10 ns ramp. The
+largest share there is the NMOS core mirror, which reaches I_1 about 1.6 times its own error
+because the feed copies M1. Feeding the branch net from a copy of the resistor leg is the next
+step for the reference, which comes with its schematic.
+
+Branch interface
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Direction
+     - sinking, every branch one nfet_01v8_lvt unit of W 25 L 10 on the branch net
+   * - Current
+     - 0.22 uA at tt, 0.168 uA at ss_cold and 0.263 uA at ff_hot (restored)
+   * - Load voltage
+     - IB, 0.406, 0.429 and 0.382 V at tt, ss_cold and ff_hot
+   * - Branch error at that voltage
+     - within 0.75 % of the diode at every corner
+   * - Reference budget at ff_hot
+     - 3.5 uA for core, start-up and four branches (row reference_current)
+   * - Reference resistor
+     - res_xhigh_po W 0.35 L 13 in series with res_generic_nd W 0.42 L 1113, 401 kohm at tt
+
+The spare branches 2 to 4 are held at IB's voltage in the supply bench. With the stage at 23.16 uA
+and the reference at its budget, the total at ff_hot is 26.7 uA against the 27 uA aim. Today's
+reference, sized for 0.56 uA branches, draws 6.08 uA there (``signoff sim signoff/bias.toml supply
+--schematic``), so the reference current row is open until the reference is resized.
+
+Candidates
+----------
+
+Each candidate was sized at ss_cold for gain and bandwidth and at ff_hot for current, with every
+bias node and body driven by kit devices from one ideal bench current, the composite reference
+law and the restored coefficient. Their scripts are in ``tools/study/``. The totals count the
+reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
+
+.. list-table:: Nominal corners, ss_cold and ff_hot
+   :header-rows: 1
+
+   * - Candidate
+     - Gain ss / ff (dB)
+     - Bandwidth ss (MHz)
+     - Total ff (uA)
+     - Stage current sigma ss
+     - Command
+   * - 1. Current reuse, forward body bias
+     - 14.37 / 13.46
+     - 42.0
+     - 25.86
+     - 6.2 %
+     - ``bash tools/study/body_bias/run.sh``
+   * - 2. Current reuse, replica loop, flat reference (chosen)
+     - 13.58 / 13.42
+     - 48.5
+     - 24.96
+     - 4.1 %
+     - ``make check-tc``
+   * - 3. PMOS gm (best form b6)
+     - 13.33 / 12.45
+     - 31.3
+     - 25.57
+     - 14.6 %
+     - ``bash tools/study/pmos_gm/run.sh``
+   * - 4. Complementary pair on a reference tail group
+     - 13.74 / 13.75
+     - 42.5
+     - 26.00
+     - 0.7 %
+     - ``bash tools/study/tail_group/run.sh``
+
+Candidate 1 is current reuse with the NMOS in a deep n-well pocket, whose body is fed from VDD
+through res_xhigh_po L 1333 and clamped by the pocket's own source junctions. That makes the body
+voltage at each corner (0.576 V at ss_cold, 0.339 V at ff_hot), falling towards zero as the
+junctions strengthen with temperature. Its NPN term is 4 nA at ff_hot for 4.64 um^2 of grounded
+n+. It meets every row on paper, but its replica strings run in triode on purpose to flatten the
+current, and its stage current has 6.2 % sigma at ss_cold. Bandwidth at mean minus 3 sigma clears
+37 MHz by 0.2 MHz before the core's spread is added, so it fails with it. The body bias itself did
+not raise gain-bandwidth (154 to 156 MHz at ss_cold for a body from 0.5 to 0.6 V). It lowers the
+output common mode and gives the PMOS drain voltage.
+
+Candidate 3 takes its gm from pfet_01v8_lvt. Without the NMOS it reaches 7.4 to 9.9 MHz of
+gain-bandwidth per uA at ss_cold, where the rows need 12 to 14, and its gain falls to 5 to 9 dB at
+ff_hot, because the load drop shares 0.6 V with the PMOS. A PMOS tail needs its gate at -0.185 V
+at ss_cold with the n-well at VDD. It was dropped at ss_cold bandwidth (31.3 MHz, best form).
+
+Candidate 4 is a complementary pair whose shared tail is an output group of 20 units of W 25 L 10
+on the reference's branch net. Its NMOS gates sit at VDD through their bias resistors, so the tail
+node settles 0.07 to 0.15 V above VSS, and the stage current is a large mirror's copy with 0.7 %
+sigma. Branch 1 feeds its five-transistor common-mode amplifier. It meets every target, with 13.74
+dB and 42.5 MHz at ss_cold and 26.00 uA at ff_hot.
+
+Why the replica loop won
+------------------------
+
+Candidates 1, 2 and 4 all close the locked rows on paper at both extremes. We chose candidate 2
+for four reasons.
+
+- Its interface keeps the reference's branches equal and small. Candidate 4 needs a 20-unit tail
+  group on the branch net, about 5000 um^2 more gate there. A run of today's reference with a
+  16-unit group on that net took 3.6 us to settle on the 10 ns ramp at ss_cold against 2 us, and
+  its branches then draw 0.76 uA each.
+- Its gain does not rest on positive feedback. Candidate 4 takes 3.1 dB of its gain at ss_cold
+  from cross-coupled MIMs larger than the NMOS gate-drain capacitance, and its gain moves 0.45 dB
+  for each 10 % of that capacitance, which extraction will move.
+- It has the most bandwidth in hand at ss_cold, 48.5 MHz against 42.0 and 42.5 MHz, and extraction
+  takes bandwidth first.
+- No false operating point was found. One sample in 30 of candidate 4 converged to a false
+  solution at ss_cold without node sets.
+
+Its weak point is spread. The 16 core PMOS units alone give the stage current about 4 % sigma,
+gain at mean minus 3 sigma misses its 12.5 dB target by 0.14 dB on the plain model, and the
+reference core must stay within 2 %. Candidate 4's spread is a reason to revisit it if extraction
+or the reference's core takes more than this budget.
+
+What the stage needs that is not built
+--------------------------------------
+
+- The deep n-well pocket's layout, with its p-tap and n-tap rings. Its SPICE view exists, but the
+  kit's p-well to deep n-well diode gave no forward current in ngspice 45 and moved the stage's
+  operating point, so the stage's netlist leaves it out and Magic extracts the junction as
+  capacitance.
+- The res_xhigh_po array and the MIM cells' layouts (step 5).
+- res_generic_nd strips for the reference's composite resistor, as a typed cell with a layout.
+- The reference resized to the branch interface above, the core spread and its start-up.
+
+These stand in ``signoff/pending``.
