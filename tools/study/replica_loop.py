@@ -81,6 +81,37 @@ echo "margin_deg = $&margin"
 .endc
 .end
 """
+SPREAD = """\
+Vdd vdd 0 {vdd}
+Vload vddl 0 {vdd}
+Xref vddl 0 b1 ib2 ib3 ib4 reference_standin
+Vb1 ib1 b1 0
+Vip ip 0 {vdd / 2}
+Vin in 0 {vdd / 2}
+X0 ip in ap an vddl 0 ib0 ifamp_stage
+X1 ap an op on vdd 0 ib1 ifamp_stage
+X2 op on lp ln vddl 0 ib2 ifamp_stage
+Xb0 ib0 xref.nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+.control
+set num_threads=1
+setseed 20261220
+let stage = vector(@SAMPLES@)
+let branch = vector(@SAMPLES@)
+let k = 0
+repeat @SAMPLES@
+  mc_source
+  op
+  let stage[k] = -i(Vdd)
+  let branch[k] = i(Vb1)
+  let k = k + 1
+end
+let stage_sigma_pct = 100 * sqrt(mean((stage - mean(stage)) ^ 2)) / mean(stage)
+let branch_sigma_pct = 100 * sqrt(mean((branch - mean(branch)) ^ 2)) / mean(branch)
+echo "stage_sigma_pct = $&stage_sigma_pct"
+echo "branch_sigma_pct = $&branch_sigma_pct"
+.endc
+.end
+"""
 FIGURES = ["stage_ua", "out_cm", "ct", "vgp", "ib", "y", "nb", "vsd_lowest", "branch_error_pct", "core_to_string",
            "stage_a_ua", "stage_b_ua", "gm_id_p", "gm_id_n", "loop_db", "unity_mhz", "margin_deg"]
 
@@ -107,6 +138,22 @@ def deck(corner, stage, netlist, model, restored):
         stage.bench_text(), (ROOT / "benches" / "reference_standin.spice").read_text(), netlist, bench])
 
 
+def spread_deck(corner, stage, netlist, model, core_sigma, samples):
+    bench = SPREAD.replace("@SAMPLES@", str(samples))
+    return "\n".join([
+        f"{stage.cell_name} spread at {corner}", sim.header(corner, mismatch=True), ".param tc_restored = 1",
+        f".include {model}", stage.bench_text(),
+        (ROOT / "benches" / "reference_standin.spice").read_text().replace(
+            ".param core_sigma = 0.02", f".param core_sigma = {core_sigma}"),
+        RESISTOR.sub(r"\1_tc", stage.spice_text()), bench])
+
+
+def spread(job):
+    folder, text = job
+    output = sim.ngspice(folder, text, timeout=1800)
+    return sim.printed(output, "stage_sigma_pct"), sim.printed(output, "branch_sigma_pct")
+
+
 def run(job):
     folder, text = job
     output = sim.ngspice(folder, text)
@@ -116,9 +163,21 @@ def run(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/study/replica_loop")
+    parser.add_argument("--samples", type=int, default=0, help="also the stage current's spread, from this many samples")
     args = parser.parse_args(argv)
     folder = ROOT / args.out
     stage, netlist, model = views(folder)
+    if args.samples:
+        cases = [(corner, core) for corner in CORNERS for core in (0, 0.02)]
+        jobs = [(folder / f"{corner}_spread_{core}", spread_deck(corner, stage, netlist, model, core, args.samples))
+                for corner, core in cases]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = dict(zip(cases, pool.map(spread, jobs)))
+        print(f"stage current and branch sigma, % of mean, {args.samples} samples, coefficient restored")
+        for corner in CORNERS:
+            own, core = found[corner, 0], found[corner, 0.02]
+            print(f"{corner:8} core fixed: stage {own[0]:.2f} branch {own[1]:.2f}   core at 2 %: stage {core[0]:.2f} branch {core[1]:.2f}")
+        print()
     jobs = {(corner, restored): (folder / f"{corner}_{'tc' if restored else 'plain'}",
                                  deck(corner, stage, netlist, model, restored))
             for restored in (False, True) for corner in CORNERS}
