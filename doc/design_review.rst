@@ -124,7 +124,8 @@ Faults in the first plan
        pfet_01v8_lvt has too little overlap capacitance for it to pay.
      - None. The PMOS cascode is dropped, and the native cascode stays for NMOS devices with
        loads to VDD.
-     - Not built yet. The headroom table in ``doc/study.rst`` will show it (step 8).
+     - The study (``doc/study.rst``, bias nodes and mirrors) gives each device's headroom at
+       ss_cold. No candidate uses a PMOS cascode.
    * - DR11
      - medium
      - The first work item held five or more three-hour items and would have overrun a
@@ -172,8 +173,9 @@ changed.
        The core and its mirror to the branches are sized from that budget.
      - The spread budget table of the study (``doc/study.rst``) gives the core's sigma budget.
        The four rows are written in ``signoff/bias.toml`` and ``signoff/ifamp.toml``, and the
-       stage's three run on its schematic. core_spread reads the reference's branch bench, which
-       comes with the reference at schematic level (step 6).
+       stage's three run on its schematic, with the core drawn at its budget in the stand-in
+       reference. core_spread runs on the reference's schematic (bias_branches) and is listed
+       as missed until the reference is resized (step 6).
    * - DR13
      - high
      - At each crossing a block ran only its shortest bench, an operating point (ifamp_supply for
@@ -198,8 +200,8 @@ changed.
        reference_current holds. The study went to step 5 here and to step 4 with the headroom
        change below.
      - The study (``doc/study.rst``) fixes the branches and the reference's budget, and
-       reference_current is written in ``signoff/bias.toml``. Its bench, bias_supply, comes with
-       the reference at schematic level (step 6).
+       reference_current is written in ``signoff/bias.toml``. It runs on the reference's
+       schematic (bias_supply) and is listed as missed until the reference is resized (step 6).
    * - DR15
      - high
      - The stage's own input devices set its current against their bias replica. At ss and -40 C
@@ -219,8 +221,9 @@ changed.
      - Every holding source's current is counted in either direction. A sinking branch's holding
        source is returned to the measured VDD node, so its current passes through the meter as a
        sourcing branch's does.
-     - Two test decks, one with a sourcing and one with a sinking held branch, whose supply
-       reading must equal a hand-worked total.
+     - ``tests/cases/supply_sinking.sp`` and ``supply_sourcing.sp``, whose supply readings must
+       equal a hand-worked 7 uA, and ifamp_supply itself with a stub stage against a hand-worked
+       total (``tests/test_benches.py``).
    * - DR17
      - medium
      - ``make check-sizing`` allowed 1 dB on gain, 20 % on poles and 10 % on currents. Those
@@ -287,8 +290,9 @@ before the plan was changed.
      - The block makes the body voltage at each corner, falling towards zero at ff_hot. The
        grounded n+ area in a pocket is budgeted, and the supply figure adds a junction and NPN
        term for each pocket, checked by a hand calculation.
-     - The body-voltage table of the study (``doc/study.rst``). Where the study chooses a deep
-       n-well pocket, the pocket term of ifamp_supply is held against a hand calculation.
+     - The bias-node table of the study (``doc/study.rst``). The chosen stage's NMOS sit in a
+       pocket whose body is the centre tap, and ifamp_supply adds its NPN term, which a test
+       holds against a hand calculation at two body voltages (``tests/test_benches.py``).
    * - DR21
      - high
      - No length of a sourcing pfet_01v8_lvt branch array works at both extremes. L 2 and L 4
@@ -304,8 +308,10 @@ before the plan was changed.
      - ResArray, Decap and the pocket come in step 4 as typed classes with SPICE views, with the
        reference's core and one branch at schematic level. Their layouts follow in step 5.
        Extraction's share of each margin is held in reserve and confirmed once the layouts exist.
-     - The netlists of the study's candidates and of the reference's core and branch, which are
-       built from those classes.
+     - The chosen stage and the reference are written from those classes
+       (``eleva/blocks/``). The pocket's diode is left out of the stage's netlist, because the
+       kit's model misbehaves in ngspice 45, and is listed. The other candidates are the scripts
+       in ``tools/study/``.
    * - DR23
      - medium
      - The probe with kit parts passes the locked rows but fails the project's spread rows. Its

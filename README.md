@@ -32,16 +32,37 @@ sampled in that row. A planted fault (`tests/faults/output_unit_dropped.patch`) 
 out of the first output in both views, so LVS still passes, and the row must catch it. It reads
 -16.7 % on branch_mirror_ptap, one unit in six.
 
-The reference and the IF stage are not built yet. Their configurations (`signoff/bias.toml`,
-`signoff/ifamp.toml`) hold the locked rows, and every row, cell, check and planted fault still to
-come stands in `signoff/pending`.
+## The blocks at schematic level
+
+The IF stage and the reference exist as schematics, written from typed parameters by
+`eleva/blocks/`. They have no layouts yet, so signoff judges each row on the schematic only
+(`ROW/schematic`) and ends in SIGNOFF OPEN, with the rows themselves in `signoff/pending`.
+
+| block | cell | what it is |
+|---|---|---|
+| ifamp | ifamp_stage | current-reuse stage, its PMOS gates and n-wells set by a loop around a stacked PMOS replica that sinks 0.22 uA into branch 1 (`ReplicaLoopStage`) |
+| bias | bias | constant-gm reference with start-up and four sinking branches, at the sizes of the reference probe (`ReferenceCore`) |
+
+The sizing study (`doc/study.rst`) chose the stage from four candidates and sets the reference's
+budgets: 2 % sigma of its branch current and 3.5 uA at ff_hot. The reference meets neither yet.
+The stage's benches (`benches/ifamp_ac.sp`, `ifamp_supply.sp`, `ifamp_offset.sp`) feed it from a
+stand-in for the reference (`benches/reference_standin.spice`): an ideal current that follows the
+reference resistor's own law over the corners, into a branch diode and four branches of kit
+devices, with the core's budgeted spread drawn under mismatch. On the stage's schematic every
+binding row is met at tt, ss_cold and ff_hot, the mismatch rows with 30 samples.
+
+ngspice drops res_xhigh_po's temperature coefficient, so signoff's corners hold every such
+resistor flat in temperature. `tools/restore_tc.py` writes the kit's subcircuit with its
+coefficient restored, from the kit's own model file, and `make check-tc` reruns the stage's
+benches at ss_cold and ff_hot with it and holds every binding row. It stands in for signoff there
+and is listed in `signoff/pending` with a reason that starts with `tool:`.
 
 ## Setting up
 
 On a machine with the tools below, two commands are enough.
 
     make signoff BLOCK=ifamp    # makes .venv, installs Eleva, builds the views, signs off the IF stage
-    make test                   # pytest, then signoff run on every configuration, then the open list
+    make test                   # pytest, signoff run on every configuration, make check-tc, the open list
 
 `.ci/run` installs what it uses and runs `make test`. Each stage prints its wall and CPU time.
 
@@ -61,6 +82,8 @@ sources as they were when the venv was made, and `rm -r .venv && make venv` brin
 
     eleva cell mirror --device nfet_01v8_lvt --ratio 1:1:1:1 --unit-w 2 --l 0.5 --dummies --out build/
     eleva cell ring --kind ptap --around build/mirror.gds
+    eleva block bias --vdd 0.6 --branches 4         # build/bias.spice and build/bias_bench.spice
+    eleva block ifamp_stage --vdd 0.6               # build/ifamp_stage.spice and its bench parameters
 
     from eleva import Mirror, GuardRing, Unit
     m = Mirror(device="nfet_01v8_lvt", ratio=(1, 1, 1, 1), unit=Unit(w=2.0, l=0.5), dummies=True)
@@ -78,9 +101,9 @@ writes nothing.
 
 | path | contents |
 |---|---|
-| eleva/ | tech (layers, rules, bins), drawing, cells, views, command line |
-| tools/ | generators of committed tables |
-| benches/ | ngspice testbenches |
+| eleva/ | tech (layers, rules, bins), drawing, cells, views, blocks, checks, sim, command line |
+| tools/ | generators of committed tables, the restored res_xhigh_po model, the study's runs (`tools/study/`) |
+| benches/ | ngspice testbenches and the reference stand-in |
 | signoff/ | configurations, the locked limits copies, pending |
-| doc/ | design review |
+| doc/ | design review, sizing study |
 | tests/ | pytest, with cases/ and faults/ |
