@@ -103,3 +103,57 @@ def test_write_gives_both_files_or_none(tmp_path):
     blocked = tmp_path / "file"
     blocked.write_text("")
     refused("out", write, core, blocked)
+
+
+# STAGE
+
+from eleva import Decap  # noqa: E402
+from eleva.blocks.stage import ReplicaLoopStage, candidate  # noqa: E402
+
+
+def test_stage_units_and_ports():
+    stage = ReplicaLoopStage()
+    text = stage.spice_text()
+    assert stage.ports() == ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "IB"]
+    assert len(re.findall(r"^XR\d+_\d+ ", text, re.M)) == stage.strings * stage.string_units
+    assert len(re.findall(r"^XP1_\d+ OUTN gp1 VDD vgp ", text, re.M)) == stage.pmos_units
+    assert len(re.findall(r"^XN2_\d+ OUTP gn2 VSS ct ", text, re.M)) == stage.nmos_units
+    assert " m=" not in text
+
+
+def test_replica_strings_run_from_vdd_to_the_branch():
+    text = ReplicaLoopStage(strings=1, string_units=3).spice_text()
+    assert re.findall(r"^XR0_\d+ (\S+) vgp (\S+) vgp", text, re.M) == [("r0_1", "VDD"), ("r0_2", "r0_1"), ("IB", "r0_2")]
+
+
+def test_loop_break_brings_out_both_sides():
+    stage = ReplicaLoopStage(loop_break=True)
+    assert stage.ports()[-2:] == ["Y", "YB"]
+    text = stage.spice_text()
+    assert "XA Y IB VSS ct" in text and "XB vgp YB VSS VSS" in text
+
+
+def test_stage_bench_parameters_by_hand():
+    text = ReplicaLoopStage().bench_text()
+    # 10 % of 2 fF/um^2 over (8 + 0.15)^2 and (7 + 0.15)^2 um^2
+    assert ".param cbottom = 2.351e-14" in text
+    # 0.73 of 40 nA/um^2 over 0.29 um times (4 units of W 5 and stage A's W 0.42)
+    assert ".param npn_a = 1.729e-07" in text
+    assert ".param ib_tt = 2.2e-07" in text
+
+
+@pytest.mark.parametrize("field, value", [("nmos_units", 0), ("pmos_units", 33), ("strings", 0), ("string_units", 33),
+                                          ("branch_tt", 0.04e-6), ("branch_tt", 2.1e-6), ("reference_r_tt", (1, -1)),
+                                          ("reference_nd", (0.41, 100)), ("coupling_n", 8)])
+def test_stage_refuses(field, value):
+    refused(field, ReplicaLoopStage, **{field: value})
+
+
+def test_load_needs_its_centre_tap():
+    refused("load", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=14, segments=2))
+    refused("load.taps", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=7, segments=4, taps=(1,)))
+
+
+def test_unknown_candidate_refused():
+    refused("candidate", candidate, "nocandidate")
+    assert candidate("chosen", well_cap=Decap(w=12, l=12, name="well_cap")).well_cap.w == 12

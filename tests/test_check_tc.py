@@ -94,3 +94,21 @@ def test_row_with_no_verdict_fails():
 def test_no_binding_row_for_the_benches_fails():
     with pytest.raises(CheckError, match="no binding row"):
         judge({"gain": "ac"}, {}, ["offset"])
+
+
+def test_prepare_fails_without_the_stage_views(tmp_path):
+    from eleva.checks.tc import prepare
+    import sys
+    with pytest.raises(CheckError, match="missing"):
+        prepare(tmp_path / "tc", tmp_path / "nothing", sys.executable)
+
+
+def test_prepare_fails_on_a_stage_without_res_xhigh_po(tmp_path):
+    from eleva.checks.tc import prepare
+    import sys
+    stage = tmp_path / "stage"
+    stage.mkdir()
+    (stage / "ifamp_stage.spice").write_text(".subckt ifamp_stage A B\nR1 A B 1k\n.ends\n")
+    (stage / "ifamp_stage_bench.spice").write_text(".param ib_tt = 1u\n")
+    with pytest.raises(CheckError, match="no res_xhigh_po"):
+        prepare(tmp_path / "tc", stage, sys.executable)

@@ -144,3 +144,27 @@ def test_ring_name_is_an_identifier(tmp_path, written):
     result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", "X/mirror.gds", "--name", "../stray", "--out", "out")
     refused(result, "name", "../stray", "letters")
     assert not (tmp_path / "stray.gds").exists()
+
+
+# BLOCKS
+
+def test_block_bias_writes_its_schematic_and_bench(tmp_path):
+    result = eleva(tmp_path, "block", "bias", "--vdd", "0.6", "--branches", "4", "--out", "out")
+    assert result.returncode == 0, result.stderr
+    assert sorted(snapshot(tmp_path / "out")) == ["bias.spice", "bias_bench.spice"]
+
+
+def test_block_stage_writes_its_schematic_and_bench(tmp_path):
+    result = eleva(tmp_path, "block", "ifamp_stage", "--vdd", "0.6", "--out", "out")
+    assert result.returncode == 0, result.stderr
+    assert sorted(snapshot(tmp_path / "out")) == ["ifamp_stage.spice", "ifamp_stage_bench.spice"]
+
+
+@pytest.mark.parametrize("args, field, value, legal", [
+    (["bias", "--vdd", "0.5"], "vdd", "0.5", "0.6 V"),
+    (["bias", "--branches", "5"], "branches", "5", "from 1 to 4"),
+    (["ifamp_stage", "--candidate", "nocandidate"], "candidate", "nocandidate", "chosen"),
+])
+def test_block_refused(tmp_path, args, field, value, legal):
+    refused(eleva(tmp_path, "block", *args, "--out", "out"), field, value, legal)
+    assert snapshot(tmp_path / "out") == {}

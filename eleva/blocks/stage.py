@@ -69,7 +69,12 @@ class ReplicaLoopStage:
             raise GeometryError("load", self.load, "an even number of segments with one centre tap")
         if self.load.taps[0] != self.load.segments // 2:
             raise GeometryError("load.taps", self.load.taps, f"({self.load.segments // 2},), the centre")
-        DiffResistor(*self.reference_nd)
+        if not (isinstance(self.reference_nd, tuple) and len(self.reference_nd) == 2):
+            raise GeometryError("reference_nd", self.reference_nd, "a (w, l) pair of res_generic_nd in um")
+        try:
+            DiffResistor(*self.reference_nd)
+        except GeometryError as error:
+            raise GeometryError("reference_nd", self.reference_nd, error.legal)
         if not (isinstance(self.reference_r_tt, tuple) and len(self.reference_r_tt) == 2
                 and all(isinstance(r, (int, float)) and r > 0 for r in self.reference_r_tt)):
             raise GeometryError("reference_r_tt", self.reference_r_tt, "two resistances in ohms, res_xhigh_po first")

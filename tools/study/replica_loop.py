@@ -65,6 +65,14 @@ echo "y = $&v(y)"
 echo "nb = $&v(xref.nb)"
 echo "gm_id_p = $&gm_id_p"
 echo "gm_id_n = $&gm_id_n"
+@LOOP@.endc
+.end
+"""
+
+# Loop gain through the break between y and yb: the inductor closes it at DC, 1 V of AC enters yb
+# through the capacitor, and T = -v(y) / v(yb). A loop that feeds back with the wrong sense has T
+# negative at DC, and its margin is reported 180 degrees lower.
+LOOP = """\
 ac dec 40 1 1g
 let loop = -v(y) / v(yb)
 let loop_db = db(loop)
@@ -74,12 +82,14 @@ meas ac p0 find loop_deg at = 10
 meas ac unity when loop_db = 0 fall = 1
 meas ac pu find loop_deg when loop_db = 0 fall = 1
 let margin = 180 + pu - p0
+let sense = real(loop)[0]
+if sense lt 0
+  let margin = margin - 180
+end
 let unity_mhz = unity / 1e6
 echo "loop_db = $&t0"
 echo "unity_mhz = $&unity_mhz"
 echo "margin_deg = $&margin"
-.endc
-.end
 """
 SPREAD = """\
 Vdd vdd 0 {vdd}
@@ -130,7 +140,7 @@ def deck(corner, stage, netlist, model, restored):
     if restored:
         netlist = RESISTOR.sub(r"\1_tc", netlist)
     bench = BENCH
-    for token, value in (("@PFET@", PFET), ("@NFET@", NFET), ("@STRINGS@", stage.strings), ("@LAST@", stage.string_units - 1)):
+    for token, value in (("@LOOP@", LOOP), ("@PFET@", PFET), ("@NFET@", NFET), ("@STRINGS@", stage.strings), ("@LAST@", stage.string_units - 1)):
         bench = bench.replace(token, str(value))
     return "\n".join([
         f"{stage.cell_name} at {corner}", sim.header(corner), f".param tc_restored = {int(restored)}",
