@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from kit_paths import shown
+
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8", "pfet_01v8_lvt")
 PREFIX = "sky130_fd_pr__"
 KIT_FILE = "sky130A/libs.tech/combined/continuous/models_fet.spice"
@@ -93,16 +95,6 @@ def collect(text, devices):
 
 
 # OUTPUT
-
-def shown(path):
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        try:
-            return "$PDK_ROOT/" + path.resolve().relative_to(Path(root).resolve()).as_posix()
-        except ValueError:
-            pass
-    return path.name if path.is_absolute() else path.as_posix()
-
 
 def render(table, source):
     lines = [
