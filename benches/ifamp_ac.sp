@@ -29,6 +29,13 @@ Cln ln 0 50f
 Cqp qp 0 100f
 Cqn qn 0 100f
 
+* Starting guesses for the operating point near tt, one line a stage, because a first Newton
+* step far from it can overflow the res_xhigh_po body expression.
+.nodeset v(x0.ct)=0.44 v(x0.vgp)=0.28 v(x0.y)=0.45 v(ib0)=0.4 v(ap)=0.44 v(an)=0.44
+.nodeset v(x1.ct)=0.44 v(x1.vgp)=0.28 v(x1.y)=0.45 v(ib1)=0.4 v(op)=0.44 v(on)=0.44
+.nodeset v(x2.ct)=0.44 v(x2.vgp)=0.28 v(x2.y)=0.45 v(ib2)=0.4 v(lp)=0.44 v(ln)=0.44
+.nodeset v(x3.ct)=0.44 v(x3.vgp)=0.28 v(x3.y)=0.45 v(ib3)=0.4 v(qp)=0.44 v(qn)=0.44
+
 .control
 op
 let vcm_out = (v(op) + v(on)) / 2

@@ -18,6 +18,11 @@ Cbon on 0 {cbottom}
 Cop op 0 50f
 Con on 0 50f
 
+* Starting guesses for the operating point near tt, one line a stage, because a first Newton
+* step far from it can overflow the res_xhigh_po body expression.
+.nodeset v(x1.ct)=0.44 v(x1.vgp)=0.28 v(x1.y)=0.45 v(ib1)=0.4 v(op)=0.44 v(on)=0.44
+.nodeset v(x2.ct)=0.44 v(x2.vgp)=0.28 v(x2.y)=0.45 v(ib2)=0.4 v(lp)=0.44 v(ln)=0.44
+
 .control
 op
 let vod_mv = (v(op) - v(on)) * 1e3

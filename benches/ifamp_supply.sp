@@ -32,6 +32,11 @@ Vnpn vdd npn 0
 Bnpn npn 0 I = {npn_a} * ((temper + 273.15) / 358.15) ^ 3 * exp(-1.12 / 8.617e-5 * (1 / (temper + 273.15) - 1 / 358.15))
 + * exp((v(x1.ct) - 0.5) / ({npn_n} * 8.617e-5 * (temper + 273.15)))
 
+* Starting guesses for the operating point near tt, one line a stage, because a first Newton
+* step far from it can overflow the res_xhigh_po body expression.
+.nodeset v(x1.ct)=0.44 v(x1.vgp)=0.28 v(x1.y)=0.45 v(ib1)=0.4 v(op)=0.44 v(on)=0.44
+.nodeset v(x2.ct)=0.44 v(x2.vgp)=0.28 v(x2.y)=0.45 v(ibl)=0.4 v(lp)=0.44 v(ln)=0.44
+
 .control
 op
 let idd_ua = -i(Vdd) * 1e6

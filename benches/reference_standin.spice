@@ -5,7 +5,8 @@
 * ref_rx_tt and ref_rn_tt are their values at tt and 27 C. ngspice holds res_xhigh_po flat in
 * temperature (the kit's coefficient is dropped), and so does this law unless tc_restored is 1.
 * The branch diode and the four sinking outputs are kit devices. The core's two legs draw one
-* branch current and its start-up pull-up is a kit resistor, as in the reference core.
+* branch current, and its start-up pull-up draws 0.6 V over res_xhigh_po L 437.5, which follows
+* the sensed res_xhigh_po part.
 * Under mismatch the core's own spread is drawn once a run, at the study's core_spread budget.
 .param core_sigma = 0.02
 .param ref_draw = {1 + core_sigma * MC_MM_SWITCH * agauss(0, 1, 1)}
@@ -23,7 +24,8 @@ Bfeed VDD nb I = {2 * ib_tt * ref_draw * (ref_rx_tt + ref_nd_on * ref_rn_tt)} * 
 Blegs VDD VSS I = {ib_tt * ref_draw * (ref_rx_tt + ref_nd_on * ref_rn_tt)} * (temper + 273.15) / 300.15
 + / (v(sx) / 1u * (1 + {tc_restored * ref_tc1x} * (temper - 25) + {tc_restored * 2.7e-6} * (temper - 25) ^ 2) / {ref_fx27}
 + + {ref_nd_on} * v(sn) / 1u)
-XRPU VDD VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=437.5
+Bpullup VDD VSS I = 0.6 / (v(sx) / 1u * {437.5 / ref_xhigh_l}
++ * (1 + {tc_restored * ref_tc1x} * (temper - 25) + {tc_restored * 2.7e-6} * (temper - 25) ^ 2) / {ref_fx27})
 XMB_0 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMB_1 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XB1 B1 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58

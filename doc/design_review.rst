@@ -362,4 +362,88 @@ entered here with the others.
 Review of the chosen stage
 --------------------------
 
-The review of the chosen stage's topology follows here in the same table form.
+The study chose a current-reuse stage biased by a loop around a stacked PMOS replica, which
+changes the architecture. One fresh reader took the plan, the study and the requirements alone,
+reproduced the study's plain-model corner table and its gain row under mismatch in a clone, and
+ran two cases of its own (the bottom-plate allowance moved onto the gates, and res_xhigh_po and
+res_generic_nd at opposite sheet corners). The other cases are hand calculations from the
+study's figures. Each case was checked against the stage's netlist and the study before it was
+entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR25
+     - critical
+     - The stage wrote each coupling MIM with its top plate on the input, so the met3 bottom
+       plate and its parasitic sat on the gates, while the benches put the 10 % allowance on the
+       inputs. With the allowance on the gates the gain falls to 12.59 dB at ss_cold on the plain
+       model, and gain at mean minus 3 sigma to 11.79 dB against the 12 dB limit.
+     - The MIM's bottom plate now goes on the input, which the previous stage drives, and its
+       top plate on the gate. The benches' allowance then sits where the parasitic is.
+     - The stage's netlist (``XCN1 gn1 INP coupling_n``), and the corner and mismatch figures of
+       the study, run again after the change.
+   * - DR26
+     - high
+     - The supply row under mismatch was measured with a stand-in reference drawing about
+       2.05 uA at ff_hot, while the study gave the reference a budget of 3.5 uA. At that budget
+       the total at mean plus 3 sigma is about 29.6 uA, over the 29 uA target.
+     - The reference's budget at ff_hot is cut to 2.6 uA, which keeps the total at mean plus
+       3 sigma under 29 uA with the coefficient restored.
+     - reference_current in ``signoff/bias.toml`` at 2.6 uA, and the study's branch interface.
+   * - DR27
+     - high
+     - gain_mismatch holds only with the reference's core at 2 % sigma. Today's core reads
+       7.2 % at ss_cold, and the one sizing that reached 1.5 % took over 4 us to start. With
+       7.2 % the stage current has about 8.3 % sigma, and gain at mean minus 3 sigma falls to
+       about 11.7 dB on the plain model.
+     - The study states the dependency. The topology stands on the reference reaching 2 % with
+       its start-up, and the stage's own 4 % is the next lever. Candidate 4, whose own spread is
+       0.65 %, is the fallback if the reference cannot.
+     - core_spread on the reference's schematic, listed as missed until the reference is
+       resized (step 6), and the study's spread budget.
+   * - DR28
+     - medium
+     - The load is res_xhigh_po while 76 % of the reference resistor is res_generic_nd, so the
+       gain follows the ratio of two materials. The kit's corners move both together, but the
+       layers vary apart. With res_xhigh_po at its low sheet and res_generic_nd at its high one,
+       the stage reads 12.40 dB at ss_cold, 0.76 dB under the corner.
+     - A load of the same composite in the same ratio keeps the gain flat, at about 11 % of
+       gain-bandwidth for the diffusion's junction capacitance. The study records the case, and
+       the crossings run it.
+     - Not built yet. The crossings record (``doc/crossings.rst``, step 8) runs the two
+       materials at opposite corners; listed as eleva:crossings:resistor_materials.
+   * - DR29
+     - medium
+     - The study counted the gap to the limits as its reserve for extraction, while gain at mean
+       minus 3 sigma already missed its 12.5 dB target.
+     - The study holds each figure against its target and names the miss. The reserve is what
+       is left to the targets.
+     - The study's spread budget section, and the listed miss eleva:miss:gain_mismatch_target.
+   * - DR30
+     - low
+     - The core PMOS keeps 0.117 V at ss_cold, but a 3 sigma input offset of 14 mV times the
+       ss_cold gain moves each output by about 33 mV, which leaves the PMOS on the high side
+       about 84 mV against 80 mV.
+     - The study states headroom at the 3 sigma offset too. No row measures swing.
+     - The study's headroom paragraph.
+   * - DR31
+     - low
+     - The study said the core runs at twenty times the branch, which is the ratio a unit (the
+       stage runs at about 86 times the branch at tt), and gave a restored tt row that no
+       restored run had made. The stand-in's start-up pull-up stayed on the flat model under
+       ``make check-tc``.
+     - The wording is corrected, the restored tt row comes from a restored run, and the
+       stand-in's pull-up follows the sensed res_xhigh_po part, so it takes the coefficient too.
+     - The study's corner tables and ``benches/reference_standin.spice``.
+
+The reader did not run the offset and supply benches, the restored mismatch rows, any crossing
+but the one above, a start-up of the stage's loop, stability under mismatch, or the other
+candidates. The vertical PNP of the PMOS n-wells, forward biased by 0.49 V at ss_cold, is not
+sized, and the supply bench does not count it.

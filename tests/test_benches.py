@@ -84,10 +84,10 @@ def supply_run(tmp_path, corner, body):
 
 def test_supply_bench_counts_reference_and_branches(tmp_path):
     # Feed 2, legs 1, the stage's branch 1 and three spare branches, all in uA at ib_tt = 1 uA,
-    # and the start-up pull-up, 0.6 V over 2000 ohm/sq times 437.5 / 0.35 squares.
-    hand = 2 + 1 + 1 + 3 + 0.6 / (2000 * 437.5 / 0.35) * 1e6
+    # and the start-up pull-up, 0.6 V over 437.5 um of the res_xhigh_po whose 20 um read 147305 ohm.
+    hand = 2 + 1 + 1 + 3 + 0.6 / (147305 * 437.5 / 20) * 1e6
     output = supply_run(tmp_path, "tt", 0)
-    assert printed(output, "idd_ua") == pytest.approx(hand, rel=0.03)
+    assert printed(output, "idd_ua") == pytest.approx(hand, rel=0.02)
     assert printed(output, "branch_ua") == pytest.approx(1.0, rel=0.03)
 
 

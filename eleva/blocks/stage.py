@@ -119,11 +119,13 @@ class ReplicaLoopStage:
         n.cell("RB", self.stage_b_load, ["VDD", "vgp", "VSS"])
         n.cell("CW", self.well_cap, ["vgp", "VSS"])
 
+        # The MIM's met3 bottom plate goes on the input, which is driven, so that its parasitic
+        # loads the previous stage rather than dividing the signal at the gate.
         n.section("COUPLING")
-        n.cell("CN1", self.coupling_n, ["INP", "gn1"])
-        n.cell("CP1", self.coupling_p, ["INP", "gp1"])
-        n.cell("CN2", self.coupling_n, ["INN", "gn2"])
-        n.cell("CP2", self.coupling_p, ["INN", "gp2"])
+        n.cell("CN1", self.coupling_n, ["gn1", "INP"])
+        n.cell("CP1", self.coupling_p, ["gp1", "INP"])
+        n.cell("CN2", self.coupling_n, ["gn2", "INN"])
+        n.cell("CP2", self.coupling_p, ["gp2", "INN"])
 
         n.section("GATE BIAS")
         n.cell("BN1", self.gate_bias, ["gn1", "ct", "VSS"])
