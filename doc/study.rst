@@ -8,7 +8,8 @@ gates and the deep n-well pocket that holds the NMOS take their DC from the cent
 res_xhigh_po load, so the stage sets its own output common mode without an amplifier. Branch 1 of
 the reference sinks its current through four strings of sixteen PMOS units, each unit equal to a
 core PMOS unit, and a two-stage loop moves the PMOS gates and n-wells (vgp) until the strings
-carry it. The core then runs at about twenty times the branch current. The reference resistor is
+carry it. Each core PMOS unit then carries about twenty times a string's current, and the stage
+draws about 86 times the branch current at tt. The reference resistor is
 res_xhigh_po in series with res_generic_nd, whose coefficients cancel, so the current moves 1.69
 times between ss_cold and ff_hot instead of 2.8 times.
 
@@ -60,7 +61,7 @@ The stage
    * - Coupling
      - cap_mim_m3_1
      - 8 by 8 um (NMOS), 7 by 7 um (PMOS)
-     - each input to its gates
+     - top plate on the gate, met3 bottom plate on the input
    * - Gate bias
      - res_xhigh_po
      - 4 x L 87.5 each
@@ -82,7 +83,7 @@ temperature. ``make check-tc`` reruns them at ss_cold and ff_hot with the kit's 
 restored in the model, and the stage is sized to that. The total counts the stand-in reference
 (core legs, start-up pull-up, diode feed and four branches) and the pocket's NPN term.
 
-.. list-table:: Restored coefficient (``make check-tc``, ``python3 tools/study/replica_loop.py``)
+.. list-table:: Restored coefficient (``make check-tc``; tt by ``signoff sim signoff/ifamp.toml ac supply --corner tt --schematic -D stage_dir=build/tc -D tc_model=build/tc/tc_restored.spice`` after it; stage current, common mode and loop by ``python3 tools/study/replica_loop.py``)
    :header-rows: 1
 
    * - Corner
@@ -95,10 +96,10 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - Output CM (V)
      - Loop gain, unity, phase margin
    * - tt
-     - 14.04
-     - 387
+     - 14.03
+     - 389
      - 51.9
-     - 51.5
+     - 51.6
      - 18.87
      - 20.38
      - 0.442
@@ -118,7 +119,7 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - 58.6
      - 58.1
      - 23.16
-     - 24.96
+     - 24.99
      - 0.409
      - 45.4 dB, 0.47 MHz, 65 deg
 
@@ -140,10 +141,10 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - 18.87
      - 20.38
    * - ss_cold
-     - 13.17
+     - 13.16
      - 306
      - 52.9
-     - 52.6
+     - 52.5
      - 14.29
      - 15.52
    * - ff_hot
@@ -154,10 +155,11 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - 22.52
      - 24.28
 
-The tt figures are the same in both runs. The restored coefficient moves the ss_cold gain up and
-its bandwidth down, and the ff_hot current up, as the plan's model trap says. The lowest gain is
-13.17 dB (plain, ss_cold) and the lowest bandwidth 48.5 MHz (restored, ss_cold). The highest total
-is 24.96 uA (restored, ff_hot).
+At tt the restored model differs by the 2 K between the kit's 25 C and 27 C. At the extremes it
+moves the ss_cold gain up and its bandwidth down, and the ff_hot current up, as the plan's model
+trap says. The lowest gain is 13.16 dB (plain, ss_cold) and the lowest bandwidth 48.5 MHz
+(restored, ss_cold). The highest total is 24.99 uA (restored, ff_hot). The stage's ``replica_loop``
+run and signoff's supply bench count the stage apart and together, and agree within 0.1 uA.
 
 Bias nodes and mirrors
 ----------------------
@@ -197,7 +199,10 @@ Headroom at ss_cold is the voltage each device keeps across it against the 80 mV
 weak-inversion saturation needs there. The core PMOS keeps 0.117 V (VDD minus the output common
 mode), stage B keeps 0.111 V (vgp), the core NMOS 0.483 V, stage A 0.538 V and branch 1 0.429 V.
 Every bias node sits between 0.111 and 0.538 V, so no node needs a voltage near the supply. The
-replica strings act as one long device, and their lowest unit runs at 53 mV by design.
+replica strings act as one long device, and their lowest unit runs at 53 mV by design. A 3 sigma
+input offset of about 14 mV moves each output by about 33 mV at the ss_cold gain, which leaves the
+core PMOS on the high side about 84 mV. No row measures swing, so that is all the room the output
+has at ss_cold.
 
 Each mirror output's current error at its real load voltage against its own diode:
 
@@ -269,37 +274,51 @@ signoff/ifamp.toml`` and ``make check-tc``):
    * - gain, mean minus 3 sigma
      - 12 dB
      - 12.5 dB
-     - 12.36 dB (ss_cold)
-     - 12.79 dB (ss_cold)
+     - 12.34 dB (ss_cold)
+     - 12.87 dB (ss_cold)
    * - bandwidth, mean minus 3 sigma
      - 35 MHz
      - 37 MHz
-     - 46.6 MHz (tt)
      - 44.3 MHz (ss_cold)
+     - 43.7 MHz (ss_cold)
    * - supply, mean plus 3 sigma
      - 30 uA
      - 29 uA
-     - 26.95 uA (ff_hot)
-     - 28.18 uA (ff_hot)
+     - 26.74 uA (ff_hot)
+     - 27.96 uA (ff_hot)
    * - offset, 3 sigma
      - 20 mV
      - 15 mV
-     - 13.8 mV (tt)
-     - 14.1 mV (ff_hot)
+     - 14.97 mV (tt)
+     - 19.07 mV (ff_hot)
 
-Gain at mean minus 3 sigma misses its 12.5 dB target by 0.14 dB on the plain model and meets it
-with the coefficient restored. Every limit holds with at least 0.36 dB, 9.3 MHz, 1.8 uA and 5.9 mV
-to spare. We hold that spare for extraction: the coupling capacitors' bottom plates are already in
-the benches at 10 %, and the wiring on the outputs and the n-well and pocket capacitances are not.
+Two targets are missed. Gain at mean minus 3 sigma misses 12.5 dB by 0.16 dB on the plain model,
+and the offset misses 15 mV by 4.1 mV in the restored run at ff_hot. The offset's 30-sample figure
+moves by several mV with the draw: the same stage read 14.1 mV there before its coupling MIMs were
+turned round, which changes only the order of the draws, and the candidate's own run of 100
+samples read 15.0 to 15.4 mV. Both limits hold. The targets are what we hold in reserve for
+extraction, so on those two rows the reserve is already spent. The others keep 6.7 MHz of
+bandwidth and 1.0 uA of supply to their targets. The coupling MIMs' bottom plates are in the
+benches at 10 % of their capacitance, on the inputs where the stage puts them. The wiring on the
+outputs, the n-wells and the pocket are not.
 
-The reference's core must therefore keep sigma/mean of I_1 within 2 % at tt and ss_cold (row
-core_spread). Today's reference sizing gives 6.4 % at tt and 7.2 % at ss_cold (``signoff sim
-signoff/bias.toml branches --schematic``). Enlarging the core closes the spread but not start-up.
-A sizing with M1 at 8 units of W 10 L 8, the NMOS mirror at 8 units a side and a composite
-resistor reached 1.32 and 1.51 % and then took more than 4 us to start on the 10 ns ramp. The
-largest share there is the NMOS core mirror, which reaches I_1 about 1.6 times its own error
-because the feed copies M1. Feeding the branch net from a copy of the resistor leg is the next
-step for the reference, which comes with its schematic.
+The stage current also depends on the reference's core, and the topology stands on the reference
+meeting its budget. With today's core at 7.2 % the stage current would have about 8.3 % sigma, and
+gain at mean minus 3 sigma would fall to about 11.7 dB on the plain model. The reference's core
+must therefore keep sigma/mean of I_1 within 2 % at tt and ss_cold (row core_spread). Enlarging the
+core closes the spread but not start-up. A sizing with M1 at 8 units of W 10 L 8, the NMOS mirror
+at 8 units a side and a composite resistor reached 1.32 and 1.51 % and then took more than 4 us to
+start on the 10 ns ramp. The largest share there is the NMOS core mirror, which reaches I_1 about
+1.6 times its own error because the feed copies M1. Feeding the branch net from a copy of the
+resistor leg is the next step for the reference, which comes with its schematic. If the reference
+cannot reach 2 %, candidate 4 below, whose own spread is 0.65 %, takes the stage's place.
+
+The gain is a ratio of the load to the reference resistor, and those are different materials: the
+load is res_xhigh_po while 76 % of the reference resistor is res_generic_nd. The kit's corners move
+both together, but the layers vary apart. With res_xhigh_po at its low sheet and res_generic_nd at
+its high one the stage reads 12.40 dB at ss_cold, 0.76 dB under the corner (a review run, listed
+for the crossings). A load of the same composite keeps the gain flat and costs about 11 % of
+gain-bandwidth for the diffusion's junction capacitance.
 
 Branch interface
 ----------------
@@ -318,14 +337,16 @@ Branch interface
    * - Branch error at that voltage
      - within 0.75 % of the diode at every corner
    * - Reference budget at ff_hot
-     - 3.5 uA for core, start-up and four branches (row reference_current)
+     - 2.6 uA for core, start-up and four branches (row reference_current)
    * - Reference resistor
      - res_xhigh_po W 0.35 L 13 in series with res_generic_nd W 0.42 L 1113, 401 kohm at tt
 
-The spare branches 2 to 4 are held at IB's voltage in the supply bench. With the stage at 23.16 uA
-and the reference at its budget, the total at ff_hot is 26.7 uA against the 27 uA aim. Today's
-reference, sized for 0.56 uA branches, draws 6.08 uA there (``signoff sim signoff/bias.toml supply
---schematic``), so the reference current row is open until the reference is resized.
+The spare branches 2 to 4 are held at IB's voltage in the supply bench. The stand-in draws about
+2.05 uA at ff_hot outside the stage, counting branch 1 once. With the reference at its budget of
+2.6 uA the total is about 25.5 uA nominal and 28.5 uA at mean plus 3 sigma, under the 29 uA target.
+Today's reference, sized for 0.56 uA branches, draws 6.08 uA there (``signoff sim
+signoff/bias.toml supply --schematic``), so the reference current row is open until the reference
+is resized.
 
 Candidates
 ----------
@@ -353,7 +374,7 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
    * - 2. Current reuse, replica loop, flat reference (chosen)
      - 13.58 / 13.42
      - 48.5
-     - 24.96
+     - 24.99
      - 4.1 %
      - ``make check-tc``
    * - 3. PMOS gm (best form b6)
@@ -366,7 +387,7 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
      - 13.74 / 13.75
      - 42.5
      - 26.00
-     - 0.7 %
+     - 0.65 %
      - ``bash tools/study/tail_group/run.sh``
 
 Candidate 1 is current reuse with the NMOS in a deep n-well pocket, whose body is fed from VDD
@@ -386,8 +407,8 @@ at ss_cold with the n-well at VDD. It was dropped at ss_cold bandwidth (31.3 MHz
 
 Candidate 4 is a complementary pair whose shared tail is an output group of 20 units of W 25 L 10
 on the reference's branch net. Its NMOS gates sit at VDD through their bias resistors, so the tail
-node settles 0.07 to 0.15 V above VSS, and the stage current is a large mirror's copy with 0.7 %
-sigma. Branch 1 feeds its five-transistor common-mode amplifier. It meets every target, with 13.74
+node settles 0.07 to 0.15 V above VSS, and the stage current is a large mirror's copy with 0.65 %
+sigma at ss_cold. Branch 1 feeds its five-transistor common-mode amplifier. It meets every target, with 13.74
 dB and 42.5 MHz at ss_cold and 26.00 uA at ff_hot.
 
 Why the replica loop won
@@ -409,9 +430,10 @@ for four reasons.
   solution at ss_cold without node sets.
 
 Its weak point is spread. The 16 core PMOS units alone give the stage current about 4 % sigma,
-gain at mean minus 3 sigma misses its 12.5 dB target by 0.14 dB on the plain model, and the
-reference core must stay within 2 %. Candidate 4's spread is a reason to revisit it if extraction
-or the reference's core takes more than this budget.
+gain at mean minus 3 sigma misses its 12.5 dB target by 0.16 dB on the plain model, the offset's
+3 sigma reads up to 19.1 mV against its 15 mV target, and the reference core must stay within 2 %.
+Candidate 4 is the fallback if the reference cannot reach that, or if extraction takes more than
+the margin left.
 
 What the stage needs that is not built
 --------------------------------------
@@ -423,5 +445,10 @@ What the stage needs that is not built
 - The res_xhigh_po array and the MIM cells' layouts (step 5).
 - res_generic_nd strips for the reference's composite resistor, as a typed cell with a layout.
 - The reference resized to the branch interface above, the core spread and its start-up.
+- The crossing of res_xhigh_po and res_generic_nd at opposite sheet corners, with the other
+  crossings (step 8).
+- The vertical PNP of the PMOS n-wells on vgp, forward biased by up to 0.49 V at ss_cold, is not
+  counted in the supply bench. At ss_cold and -40 C it is small, and where it would grow, at
+  ff_hot, vgp sits 0.16 V below VDD.
 
 These stand in ``signoff/pending``.

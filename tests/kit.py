@@ -1,6 +1,6 @@
 import pytest
 
-from eleva import sim
+from eleva import GeometryError, sim
 
 
 def header(corner, vdd=0.6):
@@ -23,3 +23,11 @@ def printed(output, name):
         return sim.printed(output, name)
     except sim.SimError as error:
         pytest.fail(str(error))
+
+
+def refused(field, build, *args, **kwargs):
+    """build(...) raises GeometryError on field; its message is returned."""
+    with pytest.raises(GeometryError) as caught:
+        build(*args, **kwargs)
+    assert caught.value.field == field
+    return str(caught.value)

@@ -3,18 +3,12 @@ import re
 
 import pytest
 
-from eleva import GeometryError, ResArray, Unit
+from eleva import ResArray, Unit
 from eleva.blocks import DiffResistor, Fet, Netlist, ReferenceCore
 from eleva.blocks.write import write
+from kit import refused
 
 WRONG = [True, "2", None, math.nan, math.inf]
-
-
-def refused(field, build, *args, **kwargs):
-    with pytest.raises(GeometryError) as caught:
-        build(*args, **kwargs)
-    assert caught.value.field == field
-    return str(caught.value)
 
 
 # NETLIST

@@ -7,6 +7,7 @@ import pytest
 
 from eleva import Decap, GeometryError, Pocket, ResArray
 from eleva.cells import decap, pocket, resarray
+from kit import refused
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech"
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -38,13 +39,6 @@ def body(cell):
     start = lines.index(f".subckt {cell.cell_name} {' '.join(cell.ports())}")
     end = lines.index(".ends")
     return lines[start + 1:end]
-
-
-def refused(field, build, *args, **kwargs):
-    with pytest.raises(GeometryError) as caught:
-        build(*args, **kwargs)
-    assert caught.value.field == field
-    return str(caught.value)
 
 
 # RESISTOR ARRAY

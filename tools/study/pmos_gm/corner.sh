@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# usage: corner.sh stage.sp branch-current work-folder [tt ss ff]
+set -euo pipefail
+here="$(cd "$(dirname "$0")" && pwd)"
+models="${STUDY_MODELS:?STUDY_MODELS must hold corners.lib and res_xhigh_po_tc.spice}"
+stage="$(realpath "$1")"; iref="$2"; work="$3"; shift 3
+corners="${*:-tt ss ff}"
+mkdir -p "$work"
+for c in $corners; do
+    case $c in
+        tt) lib=tt; temp=27; scale=1 ;;
+        ss) lib=ss_hh; temp=-40; scale=0.7237; [ "${REF:-}" = xhigh ] && scale=0.5689 ;;
+        ff) lib=ff_ll; temp=85; scale=1.2403; [ "${REF:-}" = xhigh ] && scale=1.6044 ;;
+    esac
+    sed "s|CORNER|$lib|; s|TEMP|$temp|; s|SCALE|$scale|; s|IREF|$iref|; s|@STAGE@|$stage|; s|@MODELS@|$models|" \
+        "$here/tb_corner.sp.in" > "$work/$c.sp"
+done
+printf '%s\n' $corners | xargs -P 2 -I{} sh -c "ngspice -b '$work/{}.sp' > '$work/{}.log' 2>&1"
+python3 "$here/show.py" "$work" $corners
