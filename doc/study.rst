@@ -369,7 +369,7 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
      - 14.37 / 13.46
      - 42.0
      - 25.86
-     - 6.2 %
+     - 6.0 %
      - ``bash tools/study/body_bias/run.sh``
    * - 2. Current reuse, replica loop, flat reference (chosen)
      - 13.58 / 13.42
@@ -380,8 +380,8 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
    * - 3. PMOS gm (best form b6)
      - 13.33 / 12.45
      - 31.3
-     - 25.57
-     - 14.6 %
+     - 25.55
+     - 14.8 %
      - ``bash tools/study/pmos_gm/run.sh``
    * - 4. Complementary pair on a reference tail group
      - 13.74 / 13.75
@@ -395,7 +395,7 @@ through res_xhigh_po L 1333 and clamped by the pocket's own source junctions. Th
 voltage at each corner (0.576 V at ss_cold, 0.339 V at ff_hot), falling towards zero as the
 junctions strengthen with temperature. Its NPN term is 4 nA at ff_hot for 4.64 um^2 of grounded
 n+. It meets every row on paper, but its replica strings run in triode on purpose to flatten the
-current, and its stage current has 6.2 % sigma at ss_cold. Bandwidth at mean minus 3 sigma clears
+current, and its stage current has 6.0 % sigma at ss_cold. Bandwidth at mean minus 3 sigma clears
 37 MHz by 0.2 MHz before the core's spread is added, so it fails with it. The body bias itself did
 not raise gain-bandwidth (154 to 156 MHz at ss_cold for a body from 0.5 to 0.6 V). It lowers the
 output common mode and gives the PMOS drain voltage.
