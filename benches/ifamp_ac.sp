@@ -1,8 +1,8 @@
 ifamp_ac: peak differential gain and -3 dB band of one stage driving an identical stage and 50 fF
 
 * REFERENCE
-* Four branches of the reference stand-in, one a stage. ib_tt, rx_share and cbottom come with the
-* stage's netlist, in ifamp_stage_bench.spice.
+* Four branches of the reference stand-in, one a stage. ib_tt, the reference resistor and cbottom
+* come with the stage's netlist, in ifamp_stage_bench.spice.
 Vdd vdd 0 {vdd}
 Xref vdd 0 ib0 ib1 ib2 ib3 reference_standin
 
