@@ -390,6 +390,171 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
      - 0.65 %
      - ``bash tools/study/tail_group/run.sh``
 
+Each candidate at the three corners, with the restored coefficient. The total adds the
+reference as each run counts it (its core at about 2.2 uA at ff_hot, scaled with the corner, and
+four branches), and the last column is the phase margin of the candidate's bias or common-mode
+loop. Each script also prints its candidate's bias nodes, bodies and mirror errors.
+
+.. list-table:: 1. Current reuse, forward body bias (``bash tools/study/body_bias/run.sh``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+     - Output CM (V)
+     - Loop margin (deg)
+   * - tt
+     - 13.86
+     - 531
+     - 45.8
+     - 45.3
+     - 17.06
+     - 21.35
+     - 0.351
+     - 45
+   * - ss_cold
+     - 14.37
+     - 334
+     - 42.3
+     - 42.0
+     - 14.30
+     - 17.41
+     - 0.393
+     - 52
+   * - ff_hot
+     - 13.46
+     - 827
+     - 50.8
+     - 50.0
+     - 20.55
+     - 25.86
+     - 0.315
+     - 49
+
+.. list-table:: 2. Replica loop, chosen (``make check-tc`` and ``python3 tools/study/replica_loop.py``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+     - Output CM (V)
+     - Loop margin (deg)
+   * - tt
+     - 14.03
+     - 389
+     - 51.9
+     - 51.6
+     - 18.87
+     - 20.38
+     - 0.442
+     - 73
+   * - ss_cold
+     - 13.58
+     - 260
+     - 48.8
+     - 48.5
+     - 13.68
+     - 14.85
+     - 0.483
+     - 76
+   * - ff_hot
+     - 13.42
+     - 580
+     - 58.6
+     - 58.1
+     - 23.16
+     - 24.99
+     - 0.409
+     - 65
+
+.. list-table:: 3. PMOS gm, form b6 (``bash tools/study/pmos_gm/run.sh``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+     - Output CM (V)
+     - Loop margin (deg)
+   * - tt
+     - 13.34
+     - 357
+     - 35.5
+     - 35.1
+     - 15.75
+     - 20.70
+     - 0.417
+     - 30
+   * - ss_cold
+     - 13.33
+     - 247
+     - 31.5
+     - 31.3
+     - 11.91
+     - 15.50
+     - 0.465
+     - 29
+   * - ff_hot
+     - 12.45
+     - 520
+     - 42.9
+     - 42.4
+     - 19.41
+     - 25.55
+     - 0.379
+     - 43
+
+.. list-table:: 4. Pair on a reference tail group (``bash tools/study/tail_group/run.sh``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Lower edge (kHz)
+     - Upper edge (MHz)
+     - Bandwidth (MHz)
+     - Stage (uA)
+     - Total (uA)
+     - Output CM (V)
+     - Loop margin (deg)
+   * - tt
+     - 14.37
+     - 1409
+     - 47.8
+     - 46.4
+     - 15.16
+     - 20.62
+     - 0.344
+     - 63
+   * - ss_cold
+     - 13.74
+     - 923
+     - 43.4
+     - 42.5
+     - 10.44
+     - 14.29
+     - 0.337
+     - 88
+   * - ff_hot
+     - 13.75
+     - 1965
+     - 53.7
+     - 51.7
+     - 19.17
+     - 26.00
+     - 0.317
+     - 91
+
 Candidate 1 is current reuse with the NMOS in a deep n-well pocket, whose body is fed from VDD
 through res_xhigh_po L 1333 and clamped by the pocket's own source junctions. That makes the body
 voltage at each corner (0.576 V at ss_cold, 0.339 V at ff_hot), falling towards zero as the
@@ -409,7 +574,9 @@ Candidate 4 is a complementary pair whose shared tail is an output group of 20 u
 on the reference's branch net. Its NMOS gates sit at VDD through their bias resistors, so the tail
 node settles 0.07 to 0.15 V above VSS, and the stage current is a large mirror's copy with 0.65 %
 sigma at ss_cold. Branch 1 feeds its five-transistor common-mode amplifier. It meets every target, with 13.74
-dB and 42.5 MHz at ss_cold and 26.00 uA at ff_hot.
+dB and 42.5 MHz at ss_cold and 26.00 uA at ff_hot. Its lower edge sits at 0.9 to 2.0 MHz, because
+its gate-bias resistors were shortened to L 200 to cut their capacitance, and its tail runs at
+0.073 V at ss_cold, where the group delivers 10 % less than its share of the diode.
 
 Why the replica loop won
 ------------------------
