@@ -143,9 +143,16 @@ def test_stage_refuses(field, value):
     refused(field, ReplicaLoopStage, **{field: value})
 
 
-def test_load_needs_its_centre_tap():
-    refused("load", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=14, segments=2))
-    refused("load.taps", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=7, segments=4, taps=(1,)))
+def test_load_needs_a_tap_a_side_and_the_centre():
+    refused("load", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=14, segments=2, taps=(1,)))
+    refused("load", ReplicaLoopStage, load=ResArray(width=0.35, unit_l=7, segments=4, taps=(2,)))
+
+
+def test_each_nmos_gate_is_biased_from_its_own_side():
+    text = ReplicaLoopStage().spice_text()
+    assert "XL OUTP OUTN VSS tp ct tn load" in text
+    # N1 drives OUTN and takes its gate's DC from tn, N2 drives OUTP and takes it from tp
+    assert "XBN1 gn1 tn VSS gate_bias" in text and "XBN2 gn2 tp VSS gate_bias" in text
 
 
 def test_unknown_candidate_refused():

@@ -38,7 +38,7 @@ class ReplicaLoopStage:
     coupling_n: Decap = Decap(w=8, l=8, name="coupling_n")
     coupling_p: Decap = Decap(w=7, l=7, name="coupling_p")
     gate_bias: ResArray = ResArray(width=0.35, unit_l=87.5, segments=4, name="gate_bias")
-    load: ResArray = ResArray(width=0.35, unit_l=14, segments=2, taps=(1,), name="load")
+    load: ResArray = ResArray(width=0.35, unit_l=7, segments=4, taps=(1, 2, 3), name="load")
     stage_a: Unit = Unit(w=0.42, l=0.35)
     stage_a_load: ResArray = ResArray(width=0.35, unit_l=84, segments=1, name="stage_a_load")
     stage_b: Unit = Unit(w=2, l=0.5)
@@ -65,10 +65,8 @@ class ReplicaLoopStage:
         count("pmos_units", self.pmos_units, 1, 32)
         count("strings", self.strings, 1, 16)
         count("string_units", self.string_units, 1, 32)
-        if len(self.load.taps) != 1 or self.load.segments % 2:
-            raise GeometryError("load", self.load, "an even number of segments with one centre tap")
-        if self.load.taps[0] != self.load.segments // 2:
-            raise GeometryError("load.taps", self.load.taps, f"({self.load.segments // 2},), the centre")
+        if self.load.segments != 4 or self.load.taps != (1, 2, 3):
+            raise GeometryError("load", self.load, "four segments with taps (1, 2, 3): each side's tap and the centre")
         if not (isinstance(self.reference_nd, tuple) and len(self.reference_nd) == 2):
             raise GeometryError("reference_nd", self.reference_nd, "a (w, l) pair of res_generic_nd in um")
         try:
@@ -127,9 +125,11 @@ class ReplicaLoopStage:
         n.cell("CN2", self.coupling_n, ["gn2", "INN"])
         n.cell("CP2", self.coupling_p, ["gp2", "INN"])
 
+        # Each NMOS gate takes its DC from the tap on its own drain's side, which cuts the stage's DC
+        # differential gain and so the output offset that mismatch leaves.
         n.section("GATE BIAS")
-        n.cell("BN1", self.gate_bias, ["gn1", "ct", "VSS"])
-        n.cell("BN2", self.gate_bias, ["gn2", "ct", "VSS"])
+        n.cell("BN1", self.gate_bias, ["gn1", "tn", "VSS"])
+        n.cell("BN2", self.gate_bias, ["gn2", "tp", "VSS"])
         n.cell("BP1", self.gate_bias, ["gp1", "vgp", "VSS"])
         n.cell("BP2", self.gate_bias, ["gp2", "vgp", "VSS"])
 
@@ -139,8 +139,8 @@ class ReplicaLoopStage:
         n.units("P1", pmos, self.pmos_units, "OUTN", "gp1", "VDD", "vgp")
         n.units("P2", pmos, self.pmos_units, "OUTP", "gp2", "VDD", "vgp")
 
-        n.section("LOAD WITH CENTRE TAP")
-        n.cell("L", self.load, ["OUTP", "OUTN", "VSS", "ct"])
+        n.section("LOAD WITH CENTRE TAP AND A TAP A SIDE")
+        n.cell("L", self.load, ["OUTP", "OUTN", "VSS", "tp", "ct", "tn"])
         return n
 
     def spice_text(self):

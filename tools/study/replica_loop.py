@@ -143,7 +143,7 @@ def deck(corner, stage, netlist, model, restored):
     for token, value in (("@LOOP@", LOOP), ("@PFET@", PFET), ("@NFET@", NFET), ("@STRINGS@", stage.strings), ("@LAST@", stage.string_units - 1)):
         bench = bench.replace(token, str(value))
     return "\n".join([
-        f"{stage.cell_name} at {corner}", sim.header(corner), f".param tc_restored = {int(restored)}",
+        f"{stage.cell_name} at {corner}", sim.header(corner), ".options noopiter", f".param tc_restored = {int(restored)}",
         *([f".include {model}"] if restored else []),
         stage.bench_text(), (ROOT / "benches" / "reference_standin.spice").read_text(), netlist, bench])
 
@@ -151,7 +151,8 @@ def deck(corner, stage, netlist, model, restored):
 def spread_deck(corner, stage, netlist, model, core_sigma, samples):
     bench = SPREAD.replace("@SAMPLES@", str(samples))
     return "\n".join([
-        f"{stage.cell_name} spread at {corner}", sim.header(corner, mismatch=True), ".param tc_restored = 1",
+        f"{stage.cell_name} spread at {corner}", sim.header(corner, mismatch=True), ".options noopiter",
+        ".param tc_restored = 1",
         f".include {model}", stage.bench_text(),
         (ROOT / "benches" / "reference_standin.spice").read_text().replace(
             ".param core_sigma = 0.02", f".param core_sigma = {core_sigma}"),

@@ -40,7 +40,7 @@ The IF stage and the reference exist as schematics, written from typed parameter
 
 | block | cell | what it is |
 |---|---|---|
-| ifamp | ifamp_stage | current-reuse stage, its PMOS gates and n-wells set by a loop around a stacked PMOS replica that sinks 0.22 uA into branch 1 (`ReplicaLoopStage`) |
+| ifamp | ifamp_stage | current-reuse stage, its PMOS gates and n-wells set by a loop around a stacked PMOS replica that sinks 0.22 uA into branch 1, its NMOS gates biased from the load's taps (`ReplicaLoopStage`) |
 | bias | bias | constant-gm reference with start-up and four sinking branches, at the sizes of the reference probe (`ReferenceCore`) |
 
 The sizing study (`doc/study.rst`) chose the stage from four candidates and sets the reference's
