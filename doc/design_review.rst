@@ -423,15 +423,18 @@ entered.
      - medium
      - The study counted the gap to the limits as its reserve for extraction, while gain at mean
        minus 3 sigma already missed its 12.5 dB target.
-     - The study holds each figure against its target and names the miss. The reserve is what
-       is left to the targets.
-     - The study's spread budget section, and the listed miss eleva:miss:gain_mismatch_target.
+     - The study holds each figure against its target and names what is left to it as the
+       reserve. After the NMOS gates moved to the load's own-side taps every target is met, gain
+       at mean minus 3 sigma by 0.02 dB.
+     - The study's spread budget section.
    * - DR30
      - low
      - The core PMOS keeps 0.117 V at ss_cold, but a 3 sigma input offset of 14 mV times the
        ss_cold gain moves each output by about 33 mV, which leaves the PMOS on the high side
        about 84 mV against 80 mV.
-     - The study states headroom at the 3 sigma offset too. No row measures swing.
+     - The study states headroom at the 3 sigma offset too. The NMOS gates now take their DC
+       from the load tap on their own side, which brings the offset to about 6 mV at 3 sigma,
+       and the PMOS then keeps about 0.10 V. No row measures swing.
      - The study's headroom paragraph.
    * - DR31
      - low

@@ -3,15 +3,16 @@ Sizing study of the IF stage
 
 The IF stage is a current-reuse stage whose current is set by a loop around a stacked PMOS
 replica. Per side an NMOS group and a PMOS group share one current, and both gates are
-AC-coupled from the input, so the stage has the gm of both devices for its current. The NMOS
-gates and the deep n-well pocket that holds the NMOS take their DC from the centre tap of the
-res_xhigh_po load, so the stage sets its own output common mode without an amplifier. Branch 1 of
+AC-coupled from the input, so the stage has the gm of both devices for its current. The NMOS gates
+take their DC from taps of the res_xhigh_po load, each from the tap on its own drain's side, and
+the deep n-well pocket that holds the NMOS from the centre tap, so the stage sets its own output
+common mode without an amplifier and has little DC differential gain. Branch 1 of
 the reference sinks its current through four strings of sixteen PMOS units, each unit equal to a
 core PMOS unit, and a two-stage loop moves the PMOS gates and n-wells (vgp) until the strings
 carry it. Each core PMOS unit then carries about twenty times a string's current, and the stage
 draws about 86 times the branch current at tt. The reference resistor is
-res_xhigh_po in series with res_generic_nd, whose coefficients cancel, so the current moves 1.69
-times between ss_cold and ff_hot instead of 2.8 times.
+res_xhigh_po in series with res_generic_nd, whose coefficients cancel, so the stage's current moves
+1.71 times between ss_cold and ff_hot instead of 2.8 times.
 
 The stage is ``ReplicaLoopStage`` in ``eleva/blocks/stage.py`` and is written by
 ``eleva block ifamp_stage``. Its figures below come from the project's benches on its schematic,
@@ -65,11 +66,11 @@ The stage
    * - Gate bias
      - res_xhigh_po
      - 4 x L 87.5 each
-     - NMOS gates to ct, PMOS gates to vgp
+     - each NMOS gate to the tap on its drain's side (tn for N1, tp for N2), PMOS gates to vgp
    * - Load
      - res_xhigh_po
-     - L 14 a side, centre tap ct
-     - OUTP, ct, OUTN
+     - 4 x L 7, taps tp, ct and tn
+     - OUTP, tp, ct, tn, OUTN
 
 Every unit is its own instance, because a wide multi-finger device falls into another model bin
 than its one-unit replica. Every transistor carries its junction areas. The pocket's p-well is ct
@@ -96,32 +97,32 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - Output CM (V)
      - Loop gain, unity, phase margin
    * - tt
-     - 14.03
-     - 389
-     - 51.9
-     - 51.6
-     - 18.87
-     - 20.38
-     - 0.442
+     - 14.05
+     - 1109
+     - 52.5
+     - 51.4
+     - 18.89
+     - 20.40
+     - 0.441
      - 50.4 dB, 0.60 MHz, 73 deg
    * - ss_cold
-     - 13.58
-     - 260
-     - 48.8
-     - 48.5
-     - 13.68
-     - 14.85
+     - 13.63
+     - 706
+     - 48.3
+     - 47.6
+     - 13.67
+     - 14.82
      - 0.483
      - 49.6 dB, 0.45 MHz, 76 deg
    * - ff_hot
-     - 13.42
-     - 580
-     - 58.6
-     - 58.1
-     - 23.16
-     - 24.99
-     - 0.409
-     - 45.4 dB, 0.47 MHz, 65 deg
+     - 13.54
+     - 1613
+     - 59.9
+     - 58.3
+     - 23.34
+     - 25.18
+     - 0.406
+     - 45.3 dB, 0.46 MHz, 64 deg
 
 .. list-table:: Plain model, as signoff runs it (``signoff sim signoff/ifamp.toml ac supply --schematic --samples 0``)
    :header-rows: 1
@@ -134,32 +135,39 @@ restored in the model, and the stage is sized to that. The total counts the stan
      - Stage (uA)
      - Total (uA)
    * - tt
-     - 14.04
-     - 387
-     - 51.9
-     - 51.5
-     - 18.87
-     - 20.38
+     - 14.06
+     - 1105
+     - 52.4
+     - 51.3
+     - 18.88
+     - 20.39
    * - ss_cold
-     - 13.16
-     - 306
-     - 52.9
+     - 13.20
+     - 810
      - 52.5
+     - 51.7
      - 14.29
      - 15.52
    * - ff_hot
-     - 13.76
-     - 505
-     - 55.1
-     - 54.6
-     - 22.52
-     - 24.28
+     - 13.92
+     - 1446
+     - 56.0
+     - 54.5
+     - 22.72
+     - 24.48
 
 At tt the restored model differs by the 2 K between the kit's 25 C and 27 C. At the extremes it
 moves the ss_cold gain up and its bandwidth down, and the ff_hot current up, as the plan's model
-trap says. The lowest gain is 13.16 dB (plain, ss_cold) and the lowest bandwidth 48.5 MHz
-(restored, ss_cold). The highest total is 24.99 uA (restored, ff_hot). The stage's ``replica_loop``
-run and signoff's supply bench count the stage apart and together, and agree within 0.1 uA.
+trap says. The lowest gain is 13.20 dB (plain, ss_cold) and the lowest bandwidth 47.6 MHz
+(restored, ss_cold). The highest total is 25.18 uA (restored, ff_hot). The stage's own run and
+signoff's supply bench count the stage apart and together, and agree within 0.1 uA.
+
+The lower edge sits at 0.7 to 1.6 MHz. Each NMOS gate takes its DC from the load tap on its own
+side through 350 um of res_xhigh_po, and that path feeds the output back to the gate below the
+band, which cuts the DC differential gain and lifts the lower edge from 0.3 to 0.6 MHz with the
+gates on the centre tap. The dissertation's first stage puts its corner near 1 MHz for flicker
+noise too. With the gates on the centre tap the offset at 3 sigma read 14 to 19 mV, and with the
+taps 5 to 6 mV.
 
 Bias nodes and mirrors
 ----------------------
@@ -174,10 +182,10 @@ restored. The deep n-well sits at VDD at every corner, and stage B's body at VSS
      - tt
      - ss_cold
      - ff_hot
-   * - ct, NMOS gates, NMOS bodies and pocket
+   * - ct, tp and tn: the pocket, the NMOS bodies and, through the taps, the NMOS gates
      - 0.441
      - 0.483
-     - 0.401
+     - 0.399
    * - vgp, PMOS gates and n-wells
      - 0.278
      - 0.111
@@ -185,7 +193,7 @@ restored. The deep n-well sits at VDD at every corner, and stage B's body at VSS
    * - IB, branch load voltage and stage A gate
      - 0.406
      - 0.429
-     - 0.382
+     - 0.383
    * - y, stage A drain and stage B gate
      - 0.447
      - 0.538
@@ -200,9 +208,8 @@ weak-inversion saturation needs there. The core PMOS keeps 0.117 V (VDD minus th
 mode), stage B keeps 0.111 V (vgp), the core NMOS 0.483 V, stage A 0.538 V and branch 1 0.429 V.
 Every bias node sits between 0.111 and 0.538 V, so no node needs a voltage near the supply. The
 replica strings act as one long device, and their lowest unit runs at 53 mV by design. A 3 sigma
-input offset of about 14 mV moves each output by about 33 mV at the ss_cold gain, which leaves the
-core PMOS on the high side about 84 mV. No row measures swing, so that is all the room the output
-has at ss_cold.
+input offset of 6 mV moves each output by about 15 mV at the ss_cold gain, which leaves the core
+PMOS on the high side about 0.10 V. No row measures swing.
 
 Each mirror output's current error at its real load voltage against its own diode:
 
@@ -216,15 +223,15 @@ Each mirror output's current error at its real load voltage against its own diod
    * - Branch 1 at IB against the branch diode at nb
      - +0.41 %
      - -0.24 %
-     - +0.75 %
+     - +0.76 %
    * - Core PMOS unit over replica string current
-     - 20.60
-     - 19.67 (-4.5 %)
-     - 21.12 (+2.5 %)
+     - 20.62
+     - 19.66 (-4.7 %)
+     - 21.29 (+3.2 %)
 
 The core's ratio to the strings moves with the corner because the strings and the core see
 different drain voltages. That error is systematic and is in every corner figure above. With the
-composite reference it brings the stage current's swing from ss_cold to ff_hot to 1.69.
+composite reference it brings the stage current's swing from ss_cold to ff_hot to 1.71.
 
 Spread budget
 -------------
@@ -243,22 +250,23 @@ budget of 2 % in the stand-in.
      - Branch 1 sigma, core fixed
      - Stage current sigma, core at 2 %
    * - tt
-     - 3.44 %
-     - 0.99 %
-     - 3.67 %
+     - 3.28 %
+     - 1.19 %
+     - 3.56 %
    * - ss_cold
-     - 4.07 %
-     - 1.20 %
-     - 4.26 %
+     - 3.88 %
+     - 1.42 %
+     - 4.08 %
    * - ff_hot
-     - 2.92 %
-     - 0.85 %
+     - 2.83 %
+     - 1.03 %
      - 3.16 %
 
-At ss_cold the 16 core PMOS units against the 64-unit replica give about 3.9 %, branch 1 about
-1.2 % and the core its 2 % budget, about 4.5 % in all. The 30-sample runs read 4.26 %, within
-their own sampling error of about 13 %. Gain moves about 6 dB per unit of ln(I), so 3 sigma of
-4.5 % costs about 0.8 dB.
+At ss_cold the 16 core PMOS units against the 64-unit replica give about 3.6 %, branch 1 about
+1.4 % and the core its 2 % budget, about 4.4 % in all. The 30-sample runs read 4.08 %, within their
+own sampling error of about 13 %. Signoff's own 30-sample supply run reads 4.7 % of the total at
+ss_cold with the coefficient restored, which also holds the stand-in's legs and feed. Gain moves
+about 6 dB per unit of ln(I), so 3 sigma of 4.4 % costs about 0.8 dB.
 
 The mismatch rows under both models, 30 samples with the core drawn at 2 % (``signoff run
 signoff/ifamp.toml`` and ``make check-tc``):
@@ -274,37 +282,33 @@ signoff/ifamp.toml`` and ``make check-tc``):
    * - gain, mean minus 3 sigma
      - 12 dB
      - 12.5 dB
-     - 12.34 dB (ss_cold)
-     - 12.87 dB (ss_cold)
+     - 12.52 dB (ss_cold)
+     - 12.80 dB (ss_cold)
    * - bandwidth, mean minus 3 sigma
      - 35 MHz
      - 37 MHz
-     - 44.3 MHz (ss_cold)
-     - 43.7 MHz (ss_cold)
+     - 45.5 MHz (ss_cold)
+     - 40.5 MHz (ss_cold)
    * - supply, mean plus 3 sigma
      - 30 uA
      - 29 uA
-     - 26.74 uA (ff_hot)
-     - 27.96 uA (ff_hot)
+     - 27.08 uA (ff_hot)
+     - 28.25 uA (ff_hot)
    * - offset, 3 sigma
      - 20 mV
      - 15 mV
-     - 14.97 mV (tt)
-     - 19.07 mV (ff_hot)
+     - 4.95 mV (ss_cold)
+     - 6.14 mV (ff_hot)
 
-Two targets are missed. Gain at mean minus 3 sigma misses 12.5 dB by 0.16 dB on the plain model,
-and the offset misses 15 mV by 4.1 mV in the restored run at ff_hot. The offset's 30-sample figure
-moves by several mV with the draw: the same stage read 14.1 mV there before its coupling MIMs were
-turned round, which changes only the order of the draws, and the candidate's own run of 100
-samples read 15.0 to 15.4 mV. Both limits hold. The targets are what we hold in reserve for
-extraction, so on those two rows the reserve is already spent. The others keep 6.7 MHz of
-bandwidth and 1.0 uA of supply to their targets. The coupling MIMs' bottom plates are in the
-benches at 10 % of their capacitance, on the inputs where the stage puts them. The wiring on the
-outputs, the n-wells and the pocket are not.
+Every target is met, and gain at mean minus 3 sigma only just (0.02 dB on the plain model). The
+targets are what we hold in reserve for extraction, so that row has spent its reserve, while
+bandwidth keeps 3.5 MHz, supply 0.75 uA and offset 8.9 mV to their targets. The coupling MIMs'
+bottom plates are in the benches at 10 % of their capacitance, on the inputs where the stage puts
+them. The wiring on the outputs, the n-wells and the pocket are not.
 
 The stage current also depends on the reference's core, and the topology stands on the reference
-meeting its budget. With today's core at 7.2 % the stage current would have about 8.3 % sigma, and
-gain at mean minus 3 sigma would fall to about 11.7 dB on the plain model. The reference's core
+meeting its budget. With today's core at 7.2 % the stage current would have about 8.2 % sigma, and
+gain at mean minus 3 sigma would fall to about 11.8 dB on the plain model. The reference's core
 must therefore keep sigma/mean of I_1 within 2 % at tt and ss_cold (row core_spread). Enlarging the
 core closes the spread but not start-up. A sizing with M1 at 8 units of W 10 L 8, the NMOS mirror
 at 8 units a side and a composite resistor reached 1.32 and 1.51 % and then took more than 4 us to
@@ -316,9 +320,9 @@ cannot reach 2 %, candidate 4 below, whose own spread is 0.65 %, takes the stage
 The gain is a ratio of the load to the reference resistor, and those are different materials: the
 load is res_xhigh_po while 76 % of the reference resistor is res_generic_nd. The kit's corners move
 both together, but the layers vary apart. With res_xhigh_po at its low sheet and res_generic_nd at
-its high one the stage reads 12.40 dB at ss_cold, 0.76 dB under the corner (a review run, listed
-for the crossings). A load of the same composite keeps the gain flat and costs about 11 % of
-gain-bandwidth for the diffusion's junction capacitance.
+its high one the stage read 12.40 dB at ss_cold, 0.76 dB under the corner, before the own-side
+taps (a review run, listed for the crossings). A load of the same composite keeps the gain flat
+and costs about 11 % of gain-bandwidth for the diffusion's junction capacitance.
 
 Branch interface
 ----------------
@@ -333,9 +337,9 @@ Branch interface
    * - Current
      - 0.22 uA at tt, 0.168 uA at ss_cold and 0.263 uA at ff_hot (restored)
    * - Load voltage
-     - IB, 0.406, 0.429 and 0.382 V at tt, ss_cold and ff_hot
+     - IB, 0.406, 0.429 and 0.383 V at tt, ss_cold and ff_hot
    * - Branch error at that voltage
-     - within 0.75 % of the diode at every corner
+     - within 0.76 % of the diode at every corner
    * - Reference budget at ff_hot
      - 2.6 uA for core, start-up and four branches (row reference_current)
    * - Reference resistor
@@ -343,7 +347,7 @@ Branch interface
 
 The spare branches 2 to 4 are held at IB's voltage in the supply bench. The stand-in draws about
 2.05 uA at ff_hot outside the stage, counting branch 1 once. With the reference at its budget of
-2.6 uA the total is about 25.5 uA nominal and 28.5 uA at mean plus 3 sigma, under the 29 uA target.
+2.6 uA the total is about 25.7 uA nominal and 28.8 uA at mean plus 3 sigma, under the 29 uA target.
 Today's reference, sized for 0.56 uA branches, draws 6.08 uA there (``signoff sim
 signoff/bias.toml supply --schematic``), so the reference current row is open until the reference
 is resized.
@@ -372,10 +376,10 @@ reference core at about 2.1 to 2.2 uA at ff_hot and four branches.
      - 6.0 %
      - ``bash tools/study/body_bias/run.sh``
    * - 2. Current reuse, replica loop, flat reference (chosen)
-     - 13.58 / 13.42
-     - 48.5
-     - 24.99
-     - 4.1 %
+     - 13.63 / 13.54
+     - 47.6
+     - 25.18
+     - 3.9 %
      - ``make check-tc``
    * - 3. PMOS gm (best form b6)
      - 13.33 / 12.45
@@ -448,32 +452,32 @@ loop. Each script also prints its candidate's bias nodes, bodies and mirror erro
      - Output CM (V)
      - Loop margin (deg)
    * - tt
-     - 14.03
-     - 389
-     - 51.9
-     - 51.6
-     - 18.87
-     - 20.38
-     - 0.442
+     - 14.05
+     - 1109
+     - 52.5
+     - 51.4
+     - 18.89
+     - 20.40
+     - 0.441
      - 73
    * - ss_cold
-     - 13.58
-     - 260
-     - 48.8
-     - 48.5
-     - 13.68
-     - 14.85
+     - 13.63
+     - 706
+     - 48.3
+     - 47.6
+     - 13.67
+     - 14.82
      - 0.483
      - 76
    * - ff_hot
-     - 13.42
-     - 580
-     - 58.6
-     - 58.1
-     - 23.16
-     - 24.99
-     - 0.409
-     - 65
+     - 13.54
+     - 1613
+     - 59.9
+     - 58.3
+     - 23.34
+     - 25.18
+     - 0.406
+     - 64
 
 .. list-table:: 3. PMOS gm, form b6 (``bash tools/study/pmos_gm/run.sh``)
    :header-rows: 1
@@ -591,16 +595,15 @@ for four reasons.
 - Its gain does not rest on positive feedback. Candidate 4 takes 3.1 dB of its gain at ss_cold
   from cross-coupled MIMs larger than the NMOS gate-drain capacitance, and its gain moves 0.45 dB
   for each 10 % of that capacitance, which extraction will move.
-- It has the most bandwidth in hand at ss_cold, 48.5 MHz against 42.0 and 42.5 MHz, and extraction
+- It has the most bandwidth in hand at ss_cold, 47.6 MHz against 42.0 and 42.5 MHz, and extraction
   takes bandwidth first.
 - No false operating point was found. One sample in 30 of candidate 4 converged to a false
   solution at ss_cold without node sets.
 
-Its weak point is spread. The 16 core PMOS units alone give the stage current about 4 % sigma,
-gain at mean minus 3 sigma misses its 12.5 dB target by 0.16 dB on the plain model, the offset's
-3 sigma reads up to 19.1 mV against its 15 mV target, and the reference core must stay within 2 %.
-Candidate 4 is the fallback if the reference cannot reach that, or if extraction takes more than
-the margin left.
+Its weak point is spread. The 16 core PMOS units alone give the stage current about 3.6 % sigma,
+gain at mean minus 3 sigma meets its 12.5 dB target by only 0.02 dB on the plain model, and the
+reference core must stay within 2 %. Candidate 4 is the fallback if the reference cannot reach
+that, or if extraction takes more than the margin left.
 
 What the stage needs that is not built
 --------------------------------------
