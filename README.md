@@ -44,7 +44,7 @@ The IF stage and the reference exist as schematics, written from typed parameter
 | bias | bias | constant-gm reference with start-up and four sinking branches, at the sizes of the reference probe (`ReferenceCore`) |
 
 The sizing study (`doc/study.rst`) chose the stage from four candidates and sets the reference's
-budgets: 2 % sigma of its branch current and 3.5 uA at ff_hot. The reference meets neither yet.
+budgets: 2 % sigma of its branch current and 2.6 uA at ff_hot. The reference meets neither yet.
 The stage's benches (`benches/ifamp_ac.sp`, `ifamp_supply.sp`, `ifamp_offset.sp`) feed it from a
 stand-in for the reference (`benches/reference_standin.spice`): an ideal current that follows the
 reference resistor's own law over the corners, into a branch diode and four branches of kit
