@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .blocks import ReferenceCore
+from .blocks.stage import candidate
 from .blocks.write import write
 from .cells import GuardRing, Mirror, Unit
 from .errors import GeometryError
@@ -33,7 +34,6 @@ def block(args):
         raise GeometryError("vdd", args.vdd, f"the blocks are sized for {VDD} V")
     if args.block_kind == "bias":
         return ReferenceCore(branches=args.branches, name=args.name), args.out
-    from .blocks.stage import candidate
     return candidate(args.candidate, name=args.name), args.out
 
 

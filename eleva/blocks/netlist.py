@@ -37,10 +37,6 @@ class Fet:
                 f" ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def fet(device, w, l):
-    return Fet(device, Unit(w=w, l=l))
-
-
 @dataclasses.dataclass(frozen=True)
 class DiffResistor:
     """An res_generic_nd strip, whose positive coefficient cancels res_xhigh_po's negative one."""

@@ -2,7 +2,6 @@ import dataclasses
 
 from ..cells.cell import check_name
 from ..cells.decap import Decap
-from ..cells.pocket import Pocket
 from ..cells.resarray import ResArray
 from ..cells.unit import Unit
 from ..errors import GeometryError
@@ -24,8 +23,8 @@ class ReplicaLoopStage:
     """Current-reuse stage whose PMOS gates and n-wells follow a loop around a stacked PMOS replica.
 
     Per side an NMOS group and a PMOS group share one current. Both gates are AC-coupled from the
-    input. The NMOS gates and the pocket that holds the NMOS take their DC from the load's centre
-    tap, so the stage sets its own output common mode. The reference branch sinks its current
+    input. The pocket that holds the NMOS takes its DC from the load's centre tap and each NMOS gate
+    from the tap on its own drain's side, so the stage sets its own output common mode. The reference branch sinks its current
     through strings of PMOS units that match the core's, and the two-stage loop (A, then B) moves
     vgp until the strings carry it, which sets the core's current as a multiple of the branch."""
 
@@ -45,7 +44,6 @@ class ReplicaLoopStage:
     stage_b_load: ResArray = ResArray(width=0.35, unit_l=55, segments=4, name="stage_b_load")
     loop_cap: Decap = Decap(w=30, l=30, m=4, name="loop_cap")
     well_cap: Decap = Decap(w=10, l=10, name="well_cap")
-    pocket: Pocket = Pocket(pwell_w=12.5, pwell_l=12.5, name="nmos_pocket")
     branch_tt: float = 0.22e-6                 # branch current at tt
     reference_xhigh_l: float = 13              # the reference resistor: res_xhigh_po W 0.35 of this length
     reference_nd: tuple = (0.42, 1113)         # in series with res_generic_nd of this W and L
@@ -60,7 +58,6 @@ class ReplicaLoopStage:
             need(field, getattr(self, field), Decap)
         for field in ("gate_bias", "load", "stage_a_load", "stage_b_load"):
             need(field, getattr(self, field), ResArray)
-        need("pocket", self.pocket, Pocket)
         count("nmos_units", self.nmos_units, 1, 16)
         count("pmos_units", self.pmos_units, 1, 32)
         count("strings", self.strings, 1, 16)
