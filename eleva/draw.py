@@ -64,6 +64,34 @@ class Drawing:
     def place(self, cell, x=0, y=0):
         self.placements.append(Placement(cell, x, y))
 
+    def merge(self, other):
+        self.rects += other.rects
+        self.labels += other.labels
+        self.placements += other.placements
+        self.copied += other.copied
+        self.copied_labels += other.copied_labels
+
+    def turned(self, twice_x, twice_y):
+        """A copy turned by 180 degrees about (twice_x / 2, twice_y / 2), in nm."""
+        if self.placements or self.copied or self.copied_labels:
+            raise ValueError("only drawn shapes and labels can be turned")
+        d = Drawing()
+        d.rects = [Rect(r.layer, twice_x - r.x1, twice_y - r.y1, twice_x - r.x0, twice_y - r.y0) for r in self.rects]
+        d.labels = [Label(l.layer, l.text, twice_x - l.x, twice_y - l.y) for l in self.labels]
+        return d
+
+    def moved(self, dx, dy):
+        """A copy moved by dx, dy in nm."""
+        d = Drawing()
+        d.rects = [Rect(r.layer, r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy) for r in self.rects]
+        d.labels = [Label(l.layer, l.text, l.x + dx, l.y + dy) for l in self.labels]
+        d.placements = [Placement(p.cell, p.x + dx, p.y + dy) for p in self.placements]
+        d.copied = [(layer, datatype, tuple((x + dx / 1000, y + dy / 1000) for x, y in points))
+                    for layer, datatype, points in self.copied]
+        d.copied_labels = [(text, layer, texttype, x + dx / 1000, y + dy / 1000)
+                           for text, layer, texttype, x, y in self.copied_labels]
+        return d
+
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r.layer in layers]
         if not chosen:

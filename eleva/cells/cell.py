@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 from ..errors import GeometryError
-from ..views import gds, spice
+from ..views import gds, lef, spice
 
 # Names written in this run, each with a digest of the GDS cell written under it
 _WRITTEN = {}
@@ -37,8 +37,14 @@ class Cell:
     def devices(self):
         raise NotImplementedError
 
-    def drawing(self):
+    def draw(self):
         raise NotImplementedError
+
+    def drawing(self):
+        """The cell's shapes with the lower-left corner of their extent on the origin."""
+        d = self.draw()
+        x0, y0, _, _ = d.bbox()
+        return d.moved(-x0, -y0)
 
     def subcells(self):
         return []
@@ -55,7 +61,7 @@ class Cell:
         return []
 
     def write(self, folder="build/"):
-        """Write NAME.spice and NAME.gds into folder and return their paths."""
+        """Write NAME.spice, NAME.gds and NAME.lef into folder and return their paths."""
         folder = Path(folder)
         made = gds.cells(self)
         held = {name: gds.digest(cell) for name, cell in made.items()}
@@ -63,7 +69,8 @@ class Cell:
             if _WRITTEN.get(name, fingerprint) != fingerprint:
                 raise GeometryError("name", name, "a different cell was already written under this name in this run")
 
-        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(made)}
+        views = {f"{self.cell_name}.spice": spice.text(self), f"{self.cell_name}.gds": gds.data(made),
+                 f"{self.cell_name}.lef": lef.text(made, self.cell_name)}
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, content in views.items():
             _replace(folder / file_name, content)
