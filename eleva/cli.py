@@ -20,7 +20,8 @@ def ratio_of(text):
 
 def mirror(args):
     unit = Unit(w=args.unit_w, l=args.l, nf=args.nf)
-    cell = Mirror(device=args.device, ratio=ratio_of(args.ratio), unit=unit, dummies=args.dummies, name=args.name)
+    cell = Mirror(device=args.device, ratio=ratio_of(args.ratio), unit=unit, dummies=args.dummies, rows=args.rows,
+                  name=args.name)
     return cell, args.out
 
 
@@ -50,6 +51,7 @@ def parser():
     one.add_argument("--l", type=float, required=True, help="length in um")
     one.add_argument("--nf", type=int, default=1)
     one.add_argument("--dummies", action="store_true")
+    one.add_argument("--rows", type=int, default=1, help="1 or 2 rows of units")
     one.add_argument("--name")
     one.add_argument("--out", default="build/")
     one.set_defaults(build=mirror)

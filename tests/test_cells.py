@@ -11,6 +11,8 @@ from eleva.cells.mirror import DUMMY, STRIP
 from eleva.draw import nm
 
 NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+NWELL = (64, 20)
 TAP = (65, 44)
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -71,10 +73,11 @@ def views(tmp_path_factory):
 
 # API
 
-def test_mirror_writes_both_views(tmp_path):
+def test_mirror_writes_its_views(tmp_path):
     written = four_way().write(tmp_path)
 
-    assert sorted(path.name for path in written) == ["mirror.gds", "mirror.spice"]
+    assert sorted(path.name for path in written) == ["mirror.gds", "mirror.lef", "mirror.spice"]
+    assert "MACRO mirror" in (tmp_path / "mirror.lef").read_text()
     assert (tmp_path / "mirror.spice").read_text().startswith("*")
     assert gdstk.read_gds(str(tmp_path / "mirror.gds")).cells
 
@@ -200,6 +203,47 @@ def test_common_centroid(ratio):
         assert abs(sum(gates) / len(gates) - centre) <= pitch, f"branch {branch}"
 
 
+TWO_ROW_RATIOS = [(1, 2, 3), (1, 3, 2), (2, 1, 3), (2, 3, 1), (4, 2, 2, 2, 2), (1, 4), (4, 1), (1, 1, 1, 1)]
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+@pytest.mark.parametrize("ratio", TWO_ROW_RATIOS, ids=lambda ratio: ":".join(map(str, ratio)))
+def test_two_row_centroid(device, ratio):
+    mirror = Mirror(device=device, ratio=ratio, unit=Unit(w=1, l=0.5), rows=2)
+    units = mirror.units()
+    xs, ys = [x for _, x, _ in units], [y for _, _, y in units]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    pitch = (STRIP + nm(mirror.unit.l), max(ys) - min(ys))
+
+    assert sorted(set(ys)) == [min(ys), max(ys)]
+    assert [branch for branch, _, _ in units].count(DUMMY) >= 4
+    for branch, count in enumerate(ratio):
+        own = [(x, y) for b, x, y in units if b == branch]
+        assert len(own) == count
+        offset = [abs(sum(point[axis] for point in own) / count - centre[axis]) for axis in (0, 1)]
+        print(f"{device} {ratio} branch {branch}: offset {offset[0]:.0f} nm in x, {offset[1]:.0f} nm in y")
+        assert offset[0] <= pitch[0] and offset[1] <= pitch[1], f"branch {branch}"
+        if not any(n % 2 for n in ratio):
+            assert offset == [0, 0], f"branch {branch}: with every count even the second row is the first turned"
+
+
+@pytest.mark.parametrize("ratio", [(1, 2, 3), (4, 2, 2, 2, 2)])
+def test_two_row_gates_match_the_netlist(tmp_path, ratio):
+    mirror = Mirror(device=NFET, ratio=ratio, unit=Unit(w=1, l=0.5), rows=2)
+    mirror.write(tmp_path)
+    layout, top = flat(tmp_path / "mirror.gds", "mirror")
+    gates = (region(layout, top, POLY) & region(layout, top, DIFF)).merged()
+
+    found = instances(subckt_lines((tmp_path / "mirror.spice").read_text(), "mirror"))
+    assert gates.count() == len(found) == len(mirror.units())
+
+
+@pytest.mark.parametrize("rows", [0, 3, True, "2"])
+def test_rows_refused(rows):
+    with pytest.raises(GeometryError, match="rows"):
+        Mirror(device=NFET, ratio=(1, 1), unit=Unit(w=1, l=0.5), rows=rows)
+
+
 def test_order_is_a_palindrome():
     order = branch_mirror((2, 4, 4)).order()
     assert order == order[::-1]
@@ -256,3 +300,56 @@ def test_unit_needs_a_finger():
     with pytest.raises(GeometryError) as caught:
         Unit(w=2, l=0.5, nf=0)
     assert caught.value.field == "nf"
+
+
+# PMOS IN AN N-WELL
+
+def pmos_mirror(rows=1):
+    return Mirror(device=PFET, ratio=(1, 1, 1, 1), unit=Unit(w=2.0, l=0.5), rows=rows, name="mirror_p")
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_pmos_body_is_the_well_port(tmp_path, rows):
+    pmos_mirror(rows).write(tmp_path)
+    lines = subckt_lines((tmp_path / "mirror_p.spice").read_text(), "mirror_p")
+
+    assert lines[0].split()[2:] == ["IN", "OUT1", "OUT2", "OUT3", "VDD", "VNW"]
+    found = instances(lines)
+    assert {nets[2] for nets, _ in found} == {"VDD"}
+    assert {nets[3] for nets, _ in found} == {"VNW"}
+    assert all("pfet_01v8_lvt" in line for line in lines if line.startswith("X"))
+    dummies = [nets for nets, _ in found if nets[1] == "VDD"]
+    assert dummies == [["VDD", "VDD", "VDD", "VNW"]] * (2 if rows == 1 else 4)
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_ntap_ring_shares_one_well(tmp_path, rows):
+    ring = GuardRing(kind="ntap", around=pmos_mirror(rows))
+    assert ring.cell_name == "mirror_p_ntap"
+    assert ring.ports()[-1] == "VNW"
+    ring.write(tmp_path)
+
+    layout, top = flat(tmp_path / "mirror_p_ntap.gds", "mirror_p_ntap")
+    well = region(layout, top, NWELL).merged()
+    assert well.count() == 1
+    assert (region(layout, top, DIFF).sized(180) - well).is_empty()
+    assert (region(layout, top, TAP).sized(180) - well).is_empty()
+
+    [library_top] = gdstk.read_gds(str(tmp_path / "mirror_p_ntap.gds")).top_level()
+    assert [label.text for label in library_top.labels if (label.layer, label.texttype) == MET1_LABEL].count("VNW") == 1
+
+
+def test_ntap_ring_refuses_nmos():
+    with pytest.raises(GeometryError, match="n\\+ diffusion"):
+        GuardRing(kind="ntap", around=four_way())
+
+
+def test_two_row_array_holds_a_body_tap(tmp_path):
+    mirror = Mirror(device=NFET, ratio=(4, 2, 2, 2, 2), unit=Unit(w=12.5, l=10), rows=2, name="tall")
+    GuardRing(kind="ptap", around=mirror).write(tmp_path)
+    layout, top = flat(tmp_path / "tall_ptap.gds", "tall_ptap")
+
+    # The ring alone leaves the middle of the rows more than 15 um from a tap (LU.2)
+    taps = region(layout, top, TAP).merged()
+    assert taps.count() == 2
+    assert (region(layout, top, DIFF) - taps.sized(15000)).is_empty()

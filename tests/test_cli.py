@@ -85,14 +85,23 @@ def test_mirror_refused(tmp_path, args, field, value, legal):
 def test_narrowest_nfet_accepted(tmp_path):
     result = mirror(tmp_path, "--device", "nfet_01v8_lvt", "--ratio", "1:1", "--unit-w", "0.42", "--l", "0.5")
     assert result.returncode == 0, result.stderr
-    assert sorted(snapshot(tmp_path / "out")) == ["mirror.gds", "mirror.spice"]
+    assert sorted(snapshot(tmp_path / "out")) == ["mirror.gds", "mirror.lef", "mirror.spice"]
 
 
-def test_shortest_pfet_passes_the_size_check(tmp_path):
-    # The mirror draws no pfet yet, so a legal size gets as far as the device check
+def test_shortest_pfet_accepted(tmp_path):
     result = mirror(tmp_path, "--device", "pfet_01v8_lvt", "--ratio", "1:1", "--unit-w", "2", "--l", "0.35")
-    refused(result, "device", "pfet_01v8_lvt", "nfet_01v8_lvt")
-    assert snapshot(tmp_path / "out") == {}
+    assert result.returncode == 0, result.stderr
+    assert sorted(snapshot(tmp_path / "out")) == ["mirror.gds", "mirror.lef", "mirror.spice"]
+    assert "sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35" in (tmp_path / "out" / "mirror.spice").read_text()
+
+
+def test_two_rows_from_the_command_line(tmp_path):
+    result = mirror(tmp_path, *FOUR_WAY, "--rows", "2")
+    assert result.returncode == 0, result.stderr
+
+    result = mirror(tmp_path, *FOUR_WAY, "--rows", "3", out="three")
+    refused(result, "rows", "3", "1 or 2")
+    assert snapshot(tmp_path / "three") == {}
 
 
 def test_ratio_with_a_superscript(tmp_path):
@@ -144,6 +153,59 @@ def test_ring_name_is_an_identifier(tmp_path, written):
     result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", "X/mirror.gds", "--name", "../stray", "--out", "out")
     refused(result, "name", "../stray", "letters")
     assert not (tmp_path / "stray.gds").exists()
+
+
+def write_library(path, names):
+    library = gdstk.Library()
+    for name in names:
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    library.write_gds(str(path))
+
+
+def test_ring_around_a_file_with_two_top_cells(tmp_path):
+    write_library(tmp_path / "two.gds", ["left", "right"])
+    before = snapshot(tmp_path)
+
+    result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", "two.gds")
+    refused(result, "around", "two.gds", "left, right (choose one with --cell)")
+    assert snapshot(tmp_path) == before
+
+
+def test_ring_around_the_cell_named(tmp_path):
+    write_library(tmp_path / "two.gds", ["left", "right"])
+
+    result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", "two.gds", "--cell", "right", "--out", "out")
+    assert result.returncode == 0, result.stderr
+    assert sorted(snapshot(tmp_path / "out")) == ["right_ptap.gds", "right_ptap.lef", "right_ptap.spice"]
+
+
+def test_ring_around_a_file_with_no_cell(tmp_path):
+    write_library(tmp_path / "empty.gds", [])
+    before = snapshot(tmp_path)
+
+    result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", "empty.gds")
+    refused(result, "around", "empty.gds", "it holds none")
+    assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("path", ["X", "X/mirror.spice", "X/mirror.lef"])
+def test_ring_around_a_path_that_is_not_gds(tmp_path, written, path):
+    before = snapshot(written)
+
+    result = eleva(tmp_path, "cell", "ring", "--kind", "ptap", "--around", path, "--out", "out")
+    assert result.returncode == 2 and len(result.stderr.splitlines()) == 1, result.stderr
+    assert "around = " in result.stderr and "GDS" in result.stderr
+    assert snapshot(written) == before
+    assert snapshot(tmp_path / "out") == {}
+
+
+def test_ntap_ring_around_nmos_refused(tmp_path, written):
+    before = snapshot(written)
+
+    result = eleva(tmp_path, "cell", "ring", "--kind", "ntap", "--around", "X/mirror.gds")
+    refused(result, "around", "mirror", "n+ diffusion")
+    assert snapshot(written) == before
 
 
 # BLOCKS

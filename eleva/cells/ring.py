@@ -13,7 +13,8 @@ from ..tech.legal import on_grid
 from ..tech.rules import rule
 from .cell import Cell, check_name
 
-KINDS = {"ptap": ("psdm.drawing", "VSUB")}
+KINDS = {"ptap": ("psdm.drawing", "VSUB"), "ntap": ("nsdm.drawing", "VNW")}
+DIFF, NSDM = (65, 20), (93, 44)
 TAP = 410            # ring width, licon.7 on both sides of a 0.17 um contact
 METAL = 330
 CORNER_CLEAR = 200   # keeps side contacts off the corner contacts
@@ -25,6 +26,7 @@ class Foreign:
     top: str
     cells: tuple
     bbox: tuple
+    n_diffusion: bool    # holds n+ diffusion, which an n-tap ring's n-well would swallow
     pins: tuple          # (layer, datatype, points) on pin purposes
     labels: tuple        # (text, layer, texttype, x, y)
     spice: str
@@ -41,7 +43,7 @@ class GuardRing(Cell):
 
     def __post_init__(self):
         if self.kind not in KINDS:
-            raise GeometryError("kind", self.kind, f"{', '.join(KINDS)} (the n-tap ring is not drawn yet)")
+            raise GeometryError("kind", self.kind, ", ".join(KINDS))
         check_name(self.name)
         if on_grid("spacing", self.spacing) < 270:
             raise GeometryError("spacing", self.spacing, "at least 0.27 um")
@@ -54,6 +56,14 @@ class GuardRing(Cell):
         else:
             raise GeometryError("around", self.around, "a cell or the path of a GDS file")
         object.__setattr__(self, "_foreign", foreign)
+        if self.kind == "ntap" and self._n_diffusion():
+            raise GeometryError("around", self.inner_name, "a cell without n+ diffusion; an n-tap ring floods its inside with n-well for PMOS")
+
+    def _n_diffusion(self):
+        if self._foreign:
+            return self._foreign.n_diffusion
+        rects = self.around.drawing().rects
+        return _overlap([r for r in rects if r.layer == "diff.drawing"], [r for r in rects if r.layer == "nsdm.drawing"])
 
     @property
     def inner_name(self):
@@ -93,7 +103,7 @@ class GuardRing(Cell):
 
     # LAYOUT
 
-    def drawing(self):
+    def draw(self):
         d = Drawing()
         if self._foreign:
             x0, y0, x1, y1 = self._foreign.bbox
@@ -128,6 +138,9 @@ class GuardRing(Cell):
             else:
                 d.cuts_along_y("licon1.drawing", cx, sy0 + TAP + CORNER_CLEAR, sy1 - TAP - CORNER_CLEAR, rule("licon.1"), rule("licon.2"))
                 d.cuts_along_y("mcon.drawing", cx, sy0 + TAP + CORNER_CLEAR, sy1 - TAP - CORNER_CLEAR, rule("mcon.1"), rule("ct.2"))
+        if self.kind == "ntap":
+            well = rule("diff/tap.10")
+            d.rect("nwell.drawing", left - well, bottom - well, right + well, top + well)
         inset = (TAP - METAL) // 2
         d.pin("met1", self.net, left + inset, bottom + inset, right - inset, bottom + TAP - inset)
         return d
@@ -173,7 +186,15 @@ def _read(path, wanted):
         if found:
             spice = "\n".join(line for line in text.strip().splitlines() if not line.startswith("*")).strip()
             ports = tuple(found.group(1).replace("\n+", " ").split())
-    return Foreign(top.name, tuple(library.cells), bbox, pins, labels, spice, ports)
+    flat = top.copy(f"{top.name}_flat").flatten()
+    diffusion = [p for p in flat.polygons if (p.layer, p.datatype) == DIFF]
+    implant = [p for p in flat.polygons if (p.layer, p.datatype) == NSDM]
+    n_diffusion = bool(diffusion and implant and gdstk.boolean(diffusion, implant, "and"))
+    return Foreign(top.name, tuple(library.cells), bbox, n_diffusion, pins, labels, spice, ports)
+
+
+def _overlap(first, second):
+    return any(a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1 for a in first for b in second)
 
 
 @contextlib.contextmanager
