@@ -22,6 +22,10 @@ views: venv
 	$(ELEVA) cell ring --kind ptap --around build/mirror.gds
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 6:6:6:6:6 --unit-w 8 --l 5 --dummies --name branch_mirror --out build/
 	$(ELEVA) cell ring --kind ptap --around build/branch_mirror.gds
+	$(ELEVA) cell mirror --device pfet_01v8_lvt --ratio 1:1:1:1 --unit-w 2 --l 0.5 --dummies --name mirror_p --out build/
+	$(ELEVA) cell ring --kind ntap --around build/mirror_p.gds
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 4:2:2:2:2 --unit-w 12.5 --l 10 --dummies --rows 2 --name bias_mirror --out build/
+	$(ELEVA) cell ring --kind ptap --around build/bias_mirror.gds
 
 	# further sizes, held to DRC and LVS only
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:1 --unit-w 0.42 --l 0.15 --dummies --name mirror_shortest --out build/ >/dev/null
@@ -36,6 +40,14 @@ views: venv
 	$(ELEVA) cell ring --kind ptap --around build/mirror_pairs.gds >/dev/null
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:2 --unit-w 7 --l 20 --dummies --name mirror_longest --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ptap --around build/mirror_longest.gds >/dev/null
+	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 2:1:3 --unit-w 1 --l 0.25 --dummies --rows 2 --name mirror_rows --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/mirror_rows.gds >/dev/null
+	$(ELEVA) cell mirror --device pfet_01v8_lvt --ratio 1:4 --unit-w 1 --l 0.35 --dummies --rows 2 --name mirror_p_rows --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ntap --around build/mirror_p_rows.gds >/dev/null
+	$(ELEVA) cell mirror --device pfet_01v8_lvt --ratio 1:1 --unit-w 0.42 --l 0.35 --dummies --name mirror_p_shortest --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ntap --around build/mirror_p_shortest.gds >/dev/null
+	$(ELEVA) cell mirror --device pfet_01v8_lvt --ratio 1:2:1 --unit-w 5 --l 4 --rows 2 --name mirror_p_bare --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ntap --around build/mirror_p_bare.gds >/dev/null
 
 	# blocks, written as schematics until their layouts are drawn
 	$(ELEVA) block bias --vdd 0.6 --branches 4 --out build/ >/dev/null

@@ -1,0 +1,2 @@
+* bench parameters of bias, written by eleva
+.param vload = 0.4

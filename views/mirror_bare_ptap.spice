@@ -1,0 +1,11 @@
+* mirror_bare_ptap, written by eleva
+
+.subckt mirror_bare IN OUT1 OUT2 VSS VSUB
+XIN_1 IN IN VSS VSUB sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XOUT1_1 OUT1 IN VSS VSUB sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XOUT2_1 OUT2 IN VSS VSUB sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+.ends
+
+.subckt mirror_bare_ptap IN OUT1 OUT2 VSS VSUB
+Xmirror_bare IN OUT1 OUT2 VSS VSUB mirror_bare
+.ends

@@ -1,0 +1,14 @@
+* mirror_p_rows, written by eleva
+
+.subckt mirror_p_rows IN OUT1 VDD VNW
+XIN_1 IN IN VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XOUT1_1 OUT1 IN VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XOUT1_2 OUT1 IN VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XOUT1_3 OUT1 IN VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XOUT1_4 OUT1 IN VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDUMMY_1 VDD VDD VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDUMMY_2 VDD VDD VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDUMMY_3 VDD VDD VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDUMMY_4 VDD VDD VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDUMMY_5 VDD VDD VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends
