@@ -7,7 +7,7 @@ timed = /usr/bin/time -f "time $(1): %e s wall, %U s user, %S s system"
 BLOCK ?= primitives
 CONFIGS := primitives bias ifamp
 
-.PHONY: venv views signoff check-tc test clean
+.PHONY: venv views save-views signoff check-tc test clean
 
 venv: $(VENV)/.installed
 
@@ -52,6 +52,9 @@ views: venv
 	# blocks, written as schematics until their layouts are drawn
 	$(ELEVA) block bias --vdd 0.6 --branches 4 --out build/ >/dev/null
 	$(ELEVA) block ifamp_stage --vdd 0.6 --out build/ >/dev/null
+
+save-views: views
+	cp build/*.spice build/*.lef views/
 
 # OWN CHECKS
 check-tc: views

@@ -8,29 +8,56 @@ done only when `signoff run` ends in SIGNOFF PASS on it.
 
 ## What is built
 
-The first cell is the nfet_01v8_lvt current mirror. Its units sit in one row of fingers with
-shared diffusion, in common-centroid order, with a dummy at each end whose gate, source and drain
-are all on VSS. The input's drains are joined to the gate bus on li, and every branch has its own
-met2 drain bus. `GuardRing` wraps a cell, or the top cell of any GDS file, in a closed p-tap ring
-contacted on li and met1, whose net (VSUB) is a port.
+The first cells are current mirrors in nfet_01v8_lvt and pfet_01v8_lvt. Their units sit in rows of
+fingers with shared diffusion, in common-centroid order, with a dummy at each row end whose gate,
+source and drain are all on the source net (VSS for NMOS, VDD for PMOS). The input's drains are
+joined to the gate bus on li, and every branch has its own met2 drain bus. A PMOS mirror is drawn
+in an n-well whose net (VNW) is the devices' body and a port of its own, so that a block can tie
+it to VDD or below. `GuardRing` wraps a cell, or the top cell of any GDS file, in a closed tap
+ring contacted on li and met1, whose net is a port: a p-tap ring on VSUB around NMOS, and an n-tap
+ring on VNW that shares one n-well with the PMOS inside it. An n-tap ring around a cell with n+
+diffusion is refused.
 
-| cell | ratio | unit (um) | gate a branch | ports |
-|---|---|---|---|---|
-| mirror_ptap | 1:1:1:1 | W 2, L 0.5 | 1 um^2 | IN OUT1 OUT2 OUT3 VSS VSUB |
-| branch_mirror_ptap | 6:6:6:6:6 | W 8, L 5 | 240 um^2 | IN OUT1 OUT2 OUT3 OUT4 VSS VSUB |
+With `rows=2` (`--rows 2`) the second row is the first turned by 180 degrees about the array's
+centre, so every branch whose count is even has its centroid exactly on that centre. A unit left
+over from an odd count sits in the middle of one row, which keeps its branch's centroid within one
+gate pitch in x and half a row pitch in y. Met3 straps at the side join each branch's buses in the
+two rows, and a body tap runs under the shared source bus so that no device of a tall array lies
+15 um from a tap (LU.2).
 
-The second cell is the size of the reference's branch array. Both pass signoff's DRC (the kit's
-KLayout deck and Magic's full rules), LVS and extraction with R and C. Six more mirrors in rings
-go through the same three checks to hold the generator at the edges of the kit's bins: L 0.15 at
-W 0.42, L 0.18 and 0.25, L 8 at W 0.42, L 20 at W 7, uneven ratios (2:1:3, 1:4) and a row without
-dummies (the `mirror_*_ptap` cells of `signoff/primitives.toml`). The project's own row holds
-every output within 1 % of its ratio times the input current at tt, ss_cold and ff_hot, with 0.5 uA
-into mirror_ptap, 1 uA into branch_mirror_ptap and every output held at the input's voltage
-(`benches/mirror_ratio.sp`). On the extracted netlists the worst output is 0.072 % off at ss_cold
-(`signoff run signoff/primitives.toml`, on the commit that added this table). Mismatch is not
-sampled in that row. A planted fault (`tests/faults/output_unit_dropped.patch`) leaves one unit
-out of the first output in both views, so LVS still passes, and the row must catch it. It reads
--16.7 % on branch_mirror_ptap, one unit in six.
+| cell | device | ratio | rows | unit (um) | gate a branch | ports |
+|---|---|---|---|---|---|---|
+| mirror_ptap | nfet_01v8_lvt | 1:1:1:1 | 1 | W 2, L 0.5 | 1 um^2 | IN OUT1 OUT2 OUT3 VSS VSUB |
+| branch_mirror_ptap | nfet_01v8_lvt | 6:6:6:6:6 | 1 | W 8, L 5 | 240 um^2 | IN OUT1 to OUT4 VSS VSUB |
+| mirror_p_ntap | pfet_01v8_lvt | 1:1:1:1 | 1 | W 2, L 0.5 | 1 um^2 | IN OUT1 OUT2 OUT3 VDD VNW |
+| bias_mirror_ptap | nfet_01v8_lvt | 4:2:2:2:2 | 2 | W 12.5, L 10 | 250 um^2 | IN OUT1 to OUT4 VSS VSUB |
+
+bias_mirror_ptap is the reference's branch array as the reference is sized today (a diode of
+twice a branch's gate, W 25 L 10 a branch), in two units a branch so that both rows hold every
+branch. All four pass signoff's DRC (the kit's KLayout deck and Magic's full rules), LVS,
+extraction with R and C, and the LEF check. Ten more mirrors in rings go through the same checks
+to hold the generator at the edges of the kit's bins: L 0.15 at W 0.42, L 0.18 and 0.25, L 8 at
+W 0.42, L 20 at W 7, uneven ratios (2:1:3, 1:4), rows without dummies, the shortest pfet_01v8_lvt
+(L 0.35 at W 0.42), and two-row arrays of both polarities with odd counts (the `mirror_*` cells of
+`signoff/primitives.toml`).
+
+The project's own row holds every output within 1 % of its ratio times the input current at tt,
+ss_cold and ff_hot, with every output held at the input's voltage (`benches/mirror_ratio.sp`). The
+inputs take 0.5 uA (mirror_ptap), 1 uA (branch_mirror_ptap), 0.2 uA (mirror_p_ntap, whose diode
+sits at 0.56 V source-gate at ss_cold) and 0.44 uA (bias_mirror_ptap). Mismatch is not sampled in
+that row. A planted fault (`tests/faults/output_unit_dropped.patch`) leaves one unit out of the
+first output of a one-row mirror in both views, so LVS still passes, and the row must catch it.
+On the extracted netlists the worst output of each cell over the three corners is 0.072 %
+(mirror_ptap), 0.051 % (branch_mirror_ptap), 0.068 % (mirror_p_ntap) and 0.0023 %
+(bias_mirror_ptap), all at ss_cold, and the fault reads -16.7 % on branch_mirror_ptap, one unit in
+six (`signoff run signoff/primitives.toml` on commit 57fa75a, which ended in SIGNOFF PASS).
+
+Every drawn cell is written as SPICE, GDS and LEF (`NAME.lef`, one MACRO of CLASS BLOCK with its
+size, each labelled port as a PIN on the metal it is labelled on, and all other metal as OBS).
+Cells are drawn with the lower-left corner of their extent on the origin, so the LEF's ORIGIN is
+0 0. The SPICE and LEF views of every cell that `make views` writes, and the blocks' bench
+parameters, are committed in `views/`, and signoff's rebuilt check compares them with the ones
+just built. After a change that moves a view, `make save-views` copies the new ones in.
 
 ## The blocks at schematic level
 
@@ -82,12 +109,14 @@ sources as they were when the venv was made, and `rm -r .venv && make venv` brin
 
     eleva cell mirror --device nfet_01v8_lvt --ratio 1:1:1:1 --unit-w 2 --l 0.5 --dummies --out build/
     eleva cell ring --kind ptap --around build/mirror.gds
+    eleva cell mirror --device pfet_01v8_lvt --ratio 4:2:2 --unit-w 2 --l 1 --dummies --rows 2 --name pm --out build/
+    eleva cell ring --kind ntap --around build/pm.gds     # build/pm_ntap.*, n-well on port VNW
     eleva block bias --vdd 0.6 --branches 4         # build/bias.spice and build/bias_bench.spice
     eleva block ifamp_stage --vdd 0.6               # build/ifamp_stage.spice and its bench parameters
 
     from eleva import Mirror, GuardRing, Unit
     m = Mirror(device="nfet_01v8_lvt", ratio=(1, 1, 1, 1), unit=Unit(w=2.0, l=0.5), dummies=True)
-    m.write("build/")                        # build/mirror.spice, build/mirror.gds
+    m.write("build/")                        # build/mirror.spice, build/mirror.gds, build/mirror.lef
     GuardRing(kind="ptap", around=m).write("build/")   # build/mirror_ptap.*
 
 A ratio entry counts units, and the SPICE view has one instance per unit, never `m=`. Cells are
@@ -105,5 +134,6 @@ writes nothing.
 | tools/ | generators of committed tables, the restored res_xhigh_po model, the study's runs (`tools/study/`) |
 | benches/ | ngspice testbenches and the reference stand-in |
 | signoff/ | configurations, the locked limits copies, pending |
+| views/ | committed SPICE and LEF views, written by `make views` and compared by signoff |
 | doc/ | design review, sizing study |
 | tests/ | pytest, with cases/ and faults/ |
