@@ -47,10 +47,14 @@ inputs take 0.5 uA (mirror_ptap), 1 uA (branch_mirror_ptap), 0.2 uA (mirror_p_nt
 sits at 0.56 V source-gate at ss_cold) and 0.44 uA (bias_mirror_ptap). Mismatch is not sampled in
 that row. A planted fault (`tests/faults/output_unit_dropped.patch`) leaves one unit out of the
 first output of a one-row mirror in both views, so LVS still passes, and the row must catch it.
+A second (`tests/faults/row_unit_dropped.patch`) does the same in the second row of a two-row
+mirror.
 On the extracted netlists the worst output of each cell over the three corners is 0.072 %
 (mirror_ptap), 0.051 % (branch_mirror_ptap), 0.068 % (mirror_p_ntap) and 0.0023 %
 (bias_mirror_ptap), all at ss_cold, and the fault reads -16.7 % on branch_mirror_ptap, one unit in
-six (`signoff run signoff/primitives.toml` on commit 57fa75a, which ended in SIGNOFF PASS).
+six (`signoff run signoff/primitives.toml` on commit 57fa75a, which ended in SIGNOFF PASS). The
+second fault reads -50.0 % on bias_mirror_ptap, one unit in two (`signoff run signoff/primitives.toml
+--only lvs,spec` on a copy with the patch applied, where LVS passed).
 
 Every drawn cell is written as SPICE, GDS and LEF (`NAME.lef`, one MACRO of CLASS BLOCK with its
 size, each labelled port as a PIN on the metal it is labelled on, and all other metal as OBS).
