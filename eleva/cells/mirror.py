@@ -112,9 +112,9 @@ class Mirror(Cell):
     def row_orders(self):
         """Branches of each row from left to right, dummies included.
 
-        In two rows the second is the first turned about the array's centre, so every branch with
-        an even count has its centroid exactly there; a unit left over from an odd count sits in
-        the middle of one row, and a dummy evens the rows out."""
+        In two rows the second is the first turned about the array's centre, which puts the
+        centroid of every branch with an even count exactly there. A unit left over from an odd
+        count sits in the middle of one row, and a dummy evens the rows out."""
         if self.rows == 1:
             rows = [self.order()]
         else:
