@@ -53,8 +53,8 @@ MACRO mirror_p_bare
       RECT 8.995 9.625 9.165 14.385 ;
       RECT 0.180 14.720 9.830 15.060 ;
     LAYER met1 ;
-      RECT 0.225 0.040 0.495 7.110 ;
-      RECT 8.945 0.540 9.215 7.110 ;
+      RECT 8.945 0.040 9.215 7.110 ;
+      RECT 0.225 0.540 0.495 7.110 ;
       RECT 9.530 1.040 9.790 2.080 ;
       RECT 4.585 2.500 4.855 8.205 ;
       RECT 4.585 8.605 4.855 14.310 ;
@@ -62,8 +62,8 @@ MACRO mirror_p_bare
       RECT 8.945 9.700 9.215 16.270 ;
       RECT 9.530 14.730 9.790 15.770 ;
     LAYER met2 ;
-      RECT 0.160 0.050 11.960 0.350 ;
-      RECT 8.880 0.550 11.260 0.850 ;
+      RECT 8.880 0.050 11.960 0.350 ;
+      RECT 0.160 0.550 11.260 0.850 ;
       RECT 9.460 1.050 10.560 1.350 ;
     LAYER met3 ;
       RECT 11.560 0.000 11.960 16.810 ;

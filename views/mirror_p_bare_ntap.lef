@@ -67,8 +67,8 @@ MACRO mirror_p_bare_ntap
     LAYER met1 ;
       RECT 0.220 0.550 0.550 18.440 ;
       RECT 13.590 0.550 13.920 18.440 ;
-      RECT 1.315 1.130 1.585 8.200 ;
-      RECT 10.035 1.630 10.305 8.200 ;
+      RECT 10.035 1.130 10.305 8.200 ;
+      RECT 1.315 1.630 1.585 8.200 ;
       RECT 10.620 2.130 10.880 3.170 ;
       RECT 5.675 3.590 5.945 9.295 ;
       RECT 5.675 9.695 5.945 15.400 ;
@@ -77,8 +77,8 @@ MACRO mirror_p_bare_ntap
       RECT 10.620 15.820 10.880 16.860 ;
       RECT 0.220 18.440 13.920 18.770 ;
     LAYER met2 ;
-      RECT 1.250 1.140 13.050 1.440 ;
-      RECT 9.970 1.640 12.350 1.940 ;
+      RECT 9.970 1.140 13.050 1.440 ;
+      RECT 1.250 1.640 12.350 1.940 ;
       RECT 10.550 2.140 11.650 2.440 ;
     LAYER met3 ;
       RECT 12.650 1.090 13.050 17.900 ;

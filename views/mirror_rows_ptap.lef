@@ -54,16 +54,16 @@ MACRO mirror_rows_ptap
       RECT 0.165 0.165 9.455 0.495 ;
       RECT 0.165 0.495 0.495 10.385 ;
       RECT 9.125 0.495 9.455 10.385 ;
-      RECT 3.085 2.785 6.455 3.125 ;
-      RECT 1.940 3.330 2.110 4.350 ;
-      RECT 2.550 3.330 2.720 4.350 ;
-      RECT 3.180 3.330 3.350 4.350 ;
-      RECT 3.790 3.330 3.960 4.350 ;
-      RECT 4.400 3.330 4.570 4.350 ;
-      RECT 5.010 3.330 5.180 4.350 ;
-      RECT 5.620 3.330 5.790 4.350 ;
-      RECT 2.245 4.555 2.415 4.895 ;
-      RECT 5.315 4.555 5.485 4.895 ;
+      RECT 2.770 2.785 6.455 3.125 ;
+      RECT 1.625 3.330 1.795 4.350 ;
+      RECT 2.235 3.330 2.405 4.350 ;
+      RECT 2.865 3.330 3.035 4.350 ;
+      RECT 3.475 3.330 3.645 4.350 ;
+      RECT 4.085 3.330 4.255 4.350 ;
+      RECT 4.695 3.330 4.865 4.350 ;
+      RECT 5.305 3.330 5.475 4.350 ;
+      RECT 1.930 4.555 2.100 4.895 ;
+      RECT 5.000 4.555 5.170 4.895 ;
       RECT 1.255 5.275 5.845 5.605 ;
       RECT 1.615 5.985 1.785 6.325 ;
       RECT 5.315 5.985 5.485 6.325 ;
@@ -80,16 +80,16 @@ MACRO mirror_rows_ptap
     LAYER met1 ;
       RECT 0.165 0.495 0.495 10.385 ;
       RECT 9.125 0.495 9.455 10.385 ;
-      RECT 4.350 1.075 4.620 4.345 ;
-      RECT 3.130 2.075 3.400 4.345 ;
+      RECT 4.035 1.075 4.305 4.345 ;
+      RECT 2.815 2.075 3.085 4.345 ;
       RECT 6.155 2.075 6.415 3.115 ;
-      RECT 1.890 3.335 2.160 4.580 ;
-      RECT 2.500 3.335 2.770 4.580 ;
-      RECT 3.740 3.335 4.010 5.240 ;
-      RECT 4.960 3.335 5.230 4.580 ;
-      RECT 5.570 3.335 5.840 4.580 ;
-      RECT 1.890 4.580 2.770 5.240 ;
-      RECT 4.960 4.580 5.840 5.240 ;
+      RECT 1.575 3.335 1.845 4.580 ;
+      RECT 2.185 3.335 2.455 4.580 ;
+      RECT 3.425 3.335 3.695 5.240 ;
+      RECT 4.645 3.335 4.915 4.580 ;
+      RECT 5.255 3.335 5.525 4.580 ;
+      RECT 1.575 4.580 2.455 5.240 ;
+      RECT 4.645 4.580 5.525 5.240 ;
       RECT 1.260 5.640 2.140 6.300 ;
       RECT 3.720 5.640 3.990 7.545 ;
       RECT 4.960 5.640 5.840 6.300 ;
@@ -103,9 +103,9 @@ MACRO mirror_rows_ptap
       RECT 6.155 7.765 6.415 8.805 ;
       RECT 0.165 10.385 9.455 10.715 ;
     LAYER met2 ;
-      RECT 4.285 1.085 8.585 1.385 ;
+      RECT 3.970 1.085 8.585 1.385 ;
       RECT 7.485 1.585 7.885 1.885 ;
-      RECT 3.065 2.085 7.185 2.385 ;
+      RECT 2.750 2.085 7.185 2.385 ;
     LAYER met3 ;
       RECT 8.185 1.035 8.585 9.845 ;
       RECT 7.485 1.535 7.885 9.345 ;

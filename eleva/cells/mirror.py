@@ -122,7 +122,7 @@ class Mirror(Cell):
             odd = [branch for branch, count in enumerate(self.ratio) if count % 2]
             if len(odd) % 2:
                 odd.append(DUMMY)
-            rows = [middle(pairs, odd[0::2]), middle(pairs[::-1], odd[1::2])]
+            rows = [middle(pairs, odd[0::2]), middle(pairs[::-1], odd[1::2], late=True)]
         if self.dummies:
             rows = [[DUMMY, *row, DUMMY] for row in rows]
         return rows
@@ -197,13 +197,20 @@ class Mirror(Cell):
 
         # The second row is drawn in the first row's frame, then turned about the shared source bus
         second = self._row(self.fingers(orders[1][::-1]))
-        twice_x = first.left + first.right
+        twice_x = self._twice_x(first.fingers, second.fingers)
         twice_y = 2 * SOURCE_TOP - SOURCE_HEIGHT
         low, high = second.gate_bus
         buses = {net: (twice_x - x1, twice_x - x0, twice_y - y0 - BUS_HEIGHT) for net, (x0, x1, y0) in second.buses.items()}
         turned = Row(second.drawing.turned(twice_x, twice_y), second.fingers, twice_x - second.right,
-                     twice_x - second.left, (twice_y - high, twice_y - low), (twice_x - second.gate_span[1], twice_x - second.gate_span[0]), buses)
+                     twice_x - second.left, (twice_y - high, twice_y - low),
+                     (twice_x - second.gate_span[1], twice_x - second.gate_span[0]), buses)
         return [first, turned]
+
+    def _twice_x(self, first, second):
+        """Twice the x about which the second row turns, so that both rows share one centre."""
+        length = nm(self.unit.l)
+        edges = sum(f[0].x - STRIP + f[-1].x + length + STRIP for f in (first, second))
+        return edges // 10 * 5
 
     def _placed(self):
         orders = self.row_orders()
@@ -211,9 +218,9 @@ class Mirror(Cell):
         first = self.fingers(orders[0])
         found = [(f, f.x + length // 2, width // 2) for f in first]
         if len(orders) == 2:
-            left, right = first[0].x - STRIP, max(f.x for f in first) + length + STRIP
-            twice_x, twice_y = left + right, 2 * SOURCE_TOP - SOURCE_HEIGHT
-            found += [(f, twice_x - f.x - length // 2, twice_y - width // 2) for f in self.fingers(orders[1][::-1])]
+            second = self.fingers(orders[1][::-1])
+            twice_x, twice_y = self._twice_x(first, second), 2 * SOURCE_TOP - SOURCE_HEIGHT
+            found += [(f, twice_x - f.x - length // 2, twice_y - width // 2) for f in second]
         return found
 
     def _join(self, d, rows):
@@ -396,9 +403,9 @@ def centroid(counts):
     return left + odd + left[::-1]
 
 
-def middle(sequence, extra):
-    """The sequence with the extra units placed about its middle."""
-    split = len(sequence) // 2
+def middle(sequence, extra, late=False):
+    """The sequence with the extra units placed about its middle, after its middle unit where late."""
+    split = len(sequence) - len(sequence) // 2 if late else len(sequence) // 2
     placed = []
     for branch in extra:
         if len(placed) % 2:
