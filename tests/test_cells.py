@@ -227,6 +227,17 @@ def test_two_row_centroid(device, ratio):
             assert offset == [0, 0], f"branch {branch}: with every count even the second row is the first turned"
 
 
+@pytest.mark.xfail(strict=False, reason="listed miss eleva:placement:odd_counts: a lone unit beside a diffusion break sits 1.23 gate pitches off")
+def test_two_row_centroid_with_a_lone_unit_beside_a_break():
+    mirror = Mirror(device=NFET, ratio=(1, 2, 6, 2), unit=Unit(w=1, l=0.5), rows=2)
+    units = mirror.units()
+    xs = [x for _, x, _ in units]
+    centre, pitch = (min(xs) + max(xs)) / 2, STRIP + nm(mirror.unit.l)
+
+    [lone] = [x for branch, x, _ in units if branch == 0]
+    assert abs(lone - centre) <= pitch
+
+
 @pytest.mark.parametrize("ratio", [(1, 2, 3), (4, 2, 2, 2, 2)])
 def test_two_row_gates_match_the_netlist(tmp_path, ratio):
     mirror = Mirror(device=NFET, ratio=ratio, unit=Unit(w=1, l=0.5), rows=2)

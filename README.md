@@ -20,8 +20,11 @@ diffusion is refused.
 
 With `rows=2` (`--rows 2`) the second row is the first turned by 180 degrees about the array's
 centre, so every branch whose count is even has its centroid exactly on that centre. A unit left
-over from an odd count sits in the middle of one row, which keeps its branch's centroid within one
-gate pitch in x and half a row pitch in y. Met3 straps at the side join each branch's buses in the
+over from an odd count sits in the middle of one row, which keeps its branch's centroid within
+half a row pitch in y. In x it stays within one gate pitch for every cell signed off here, but not
+for every ratio: 1,170 of the 9,324 ratios of two to five branches with 1 to 6 units each put a
+branch further off, up to 2.23 pitches for 5:5:1:3:1 (`python3 tools/centroid_survey.py`), and the
+miss is listed in `signoff/pending`. Met3 straps at the side join each branch's buses in the
 two rows, and a body tap runs under the shared source bus so that no device of a tall array lies
 15 um from a tap (LU.2).
 
