@@ -91,7 +91,7 @@ def _bbox(polygons):
 
 
 def _shapes(keep, cut):
-    """Area of keep outside cut as (rectangles, other polygons), both in a fixed order."""
+    """Area of keep outside cut as rectangles, then any other polygons, in a fixed order."""
     if not keep:
         return []
     pieces = gdstk.boolean([gdstk.Polygon(p) for p in sorted(keep)], [gdstk.Polygon(p) for p in sorted(cut)], "not")
