@@ -121,7 +121,7 @@ def test_label_over_no_shape_is_refused():
 
 
 def test_unknown_top_is_refused():
-    refused({}, "nokit", "top")
+    refused({}, "absent", "top")
 
 
 def test_origin_and_size_off_the_origin():
