@@ -30,6 +30,7 @@ STRIP = 360          # source or drain diffusion between two gates
 BREAK = 270          # difftap.3 between islands
 GATE_CONTACT = 300   # gate contact above the diffusion, licon.14 plus margin
 BUS_HEIGHT = 300
+BUS_END = 200        # met2 bus past its outermost via
 BUS_PITCH = 500
 SOURCE_TOP = -900
 SOURCE_HEIGHT = 400
@@ -60,7 +61,8 @@ class Row:
     right: int
     gate_bus: tuple      # li gate bus, low and high y
     gate_span: tuple     # its x extent
-    buses: dict          # drain net to (x0, x1, y0) of its met2 bus
+    buses: dict          # drain net to (x0, x1, y0) of its met2 bus, where the row has strips of it
+    tracks: dict         # drain net to the y0 of its bus track, for every drain net
 
 
 @dataclasses.dataclass(frozen=True)
@@ -201,9 +203,10 @@ class Mirror(Cell):
         twice_y = 2 * SOURCE_TOP - SOURCE_HEIGHT
         low, high = second.gate_bus
         buses = {net: (twice_x - x1, twice_x - x0, twice_y - y0 - BUS_HEIGHT) for net, (x0, x1, y0) in second.buses.items()}
+        tracks = {net: twice_y - y0 - BUS_HEIGHT for net, y0 in second.tracks.items()}
         turned = Row(second.drawing.turned(twice_x, twice_y), second.fingers, twice_x - second.right,
                      twice_x - second.left, (twice_y - high, twice_y - low),
-                     (twice_x - second.gate_span[1], twice_x - second.gate_span[0]), buses)
+                     (twice_x - second.gate_span[1], twice_x - second.gate_span[0]), buses, tracks)
         return [first, turned]
 
     def _twice_x(self, first, second):
@@ -231,17 +234,13 @@ class Mirror(Cell):
         straps = {net: tie + STRAP_PITCH * (index + 1) for index, net in enumerate(nets)}
         first = {}
         for index, row in enumerate(rows):
-            up = index == 0
-            bus_y = {}
+            bus_y = row.tracks
             for net in nets:
-                x0, x1, y0 = row.buses.get(net, (None, None, None))
-                if y0 is None:
-                    y0 = self._bus_y(row, net, up)
-                    x0 = (tie if net == "IN" else straps[net]) - 200
+                y0 = bus_y[net]
+                x0 = row.buses[net][0] if net in row.buses else (tie if net == "IN" else straps[net]) - BUS_END
                 x1 = straps[net] + STRAP // 2
                 d.rect("met2.drawing", x0, y0, x1, y0 + BUS_HEIGHT)
-                bus_y[net] = y0
-                if up:
+                if index == 0:
                     first[net] = (x0, x1, y0)
 
             # Gate tie: li bus carried past the row, mcon, met1 up to IN's bus
@@ -258,7 +257,7 @@ class Mirror(Cell):
                 d.box("via2.drawing", straps[net], bus_y[net] + BUS_HEIGHT // 2, via2, via2)
 
         for net in nets:
-            ys = [self._bus_centre(row, net, index == 0) for index, row in enumerate(rows)]
+            ys = [row.tracks[net] + BUS_HEIGHT // 2 for row in rows]
             d.rect("met3.drawing", straps[net] - STRAP // 2, min(ys) - STRAP // 2, straps[net] + STRAP // 2, max(ys) + STRAP // 2)
         return first
 
@@ -271,20 +270,6 @@ class Mirror(Cell):
         d.rect(self.polarity.tap_implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
         d.rect("li1.drawing", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
         d.cuts_along_x("licon1.drawing", centre, x0 + 120, x1 - 120, rule("licon.1"), rule("licon.2"))
-
-    def _bus_y(self, row, net, up):
-        """Bottom edge of a drain net's bus in a row that has no strip of it."""
-        index = [self.branch_net(k) for k in range(len(self.ratio))].index(net)
-        low, high = row.gate_bus
-        if up:
-            return high + 400 + index * BUS_PITCH
-        return low - 400 - index * BUS_PITCH - BUS_HEIGHT
-
-    def _bus_centre(self, row, net, up):
-        x0, x1, y0 = row.buses.get(net, (None, None, None))
-        if y0 is None:
-            y0 = self._bus_y(row, net, up)
-        return y0 + BUS_HEIGHT // 2
 
     def _row(self, fingers):
         """One row of fingers with its contacts, gate bus, source bus and drain buses."""
@@ -376,13 +361,13 @@ class Mirror(Cell):
         for net in drain_nets:
             centres = [left + STRIP // 2 for left, strip_net in strips.items() if strip_net == net]
             if centres:
-                x0, x1 = min(centres) - 200, max(centres) + 200
+                x0, x1 = min(centres) - BUS_END, max(centres) + BUS_END
                 d.rect("met2.drawing", x0, bus_of[net], x1, bus_of[net] + BUS_HEIGHT)
                 buses[net] = (x0, x1, bus_of[net])
 
         # Source bus
         d.rect("met1.drawing", row_left, SOURCE_TOP - SOURCE_HEIGHT, row_right, SOURCE_TOP)
-        return Row(d, tuple(fingers), row_left, row_right, (bus_low, bus_high), (real_left, real_right), buses)
+        return Row(d, tuple(fingers), row_left, row_right, (bus_low, bus_high), (real_left, real_right), buses, bus_of)
 
 
 def centroid(counts):
