@@ -34,11 +34,6 @@ RULES = {
     "m2.4": 55,         # met2 enclosure of via
     "m2.5": 85,         # met2 enclosure of via, one direction
     "via2.1a_a": 200,   # via2 size
-    "via2.2": 200,      # via2 spacing
-    "via2.4": 40,       # met2 enclosure of via2
-    "m3.1": 300,        # met3 width
-    "m3.2": 300,        # met3 spacing
-    "m3.4": 65,         # met3 enclosure of via2
     "diff/tap.8": 180,  # n-well enclosure of p diffusion
     "diff/tap.10": 180, # n-well enclosure of n tap
     "nsd.5a": 125,      # implant enclosure of diff
