@@ -27,6 +27,13 @@ views: venv
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 4:2:2:2:2 --unit-w 12.5 --l 10 --dummies --rows 2 --name bias_mirror --out build/
 	$(ELEVA) cell ring --kind ptap --around build/bias_mirror.gds
 
+	$(ELEVA) cell pair --device nfet_01v8_lvt --w 4 --l 0.5 --placement ABBA/BAAB --name pair_n --out build/
+	$(ELEVA) cell ring --kind ptap --around build/pair_n.gds
+	$(ELEVA) cell pair --device pfet_01v8_lvt --w 4 --l 0.35 --placement ABBA --name pair_p --out build/
+	$(ELEVA) cell ring --kind ntap --around build/pair_p.gds
+	$(ELEVA) cell cascode --device nfet_03v3_nvt --w 4 --l 0.5 --m 2 --out build/
+	$(ELEVA) cell ring --kind ptap --around build/cascode.gds
+
 	# further sizes, held to DRC and LVS only
 	$(ELEVA) cell mirror --device nfet_01v8_lvt --ratio 1:1 --unit-w 0.42 --l 0.15 --dummies --name mirror_shortest --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ptap --around build/mirror_shortest.gds >/dev/null
@@ -48,6 +55,16 @@ views: venv
 	$(ELEVA) cell ring --kind ntap --around build/mirror_p_shortest.gds >/dev/null
 	$(ELEVA) cell mirror --device pfet_01v8_lvt --ratio 1:2:1 --unit-w 5 --l 4 --rows 2 --name mirror_p_bare --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ntap --around build/mirror_p_bare.gds >/dev/null
+	$(ELEVA) cell pair --device nfet_01v8_lvt --w 0.42 --l 0.155 --placement ABBA/BAAB --m 8 --name pair_odd --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/pair_odd.gds >/dev/null
+	$(ELEVA) cell pair --device pfet_01v8_lvt --w 1 --l 0.35 --placement AB/BA --no-dummies --name pair_p_rows --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ntap --around build/pair_p_rows.gds >/dev/null
+	$(ELEVA) cell pair --device nfet_01v8_lvt --w 1 --l 0.25 --placement ABAB --allow-offset --name pair_skewed --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/pair_skewed.gds >/dev/null
+	$(ELEVA) cell pair --device nfet_01v8_lvt --w 2 --l 1 --placement AABB --allow-offset --name pair_split --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/pair_split.gds >/dev/null
+	$(ELEVA) cell cascode --device nfet_03v3_nvt --w 0.42 --l 0.905 --m 3 --name cascode_longest --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/cascode_longest.gds >/dev/null
 
 	# blocks, written as schematics until their layouts are drawn
 	$(ELEVA) block bias --vdd 0.6 --branches 4 --out build/ >/dev/null

@@ -1,4 +1,4 @@
-from .cells import Decap, GuardRing, Mirror, Pocket, ResArray, Unit
+from .cells import Cascode, Decap, GuardRing, Mirror, Pair, Pocket, ResArray, Unit
 from .errors import GeometryError
 
-__all__ = ["Decap", "GeometryError", "GuardRing", "Mirror", "Pocket", "ResArray", "Unit"]
+__all__ = ["Cascode", "Decap", "GeometryError", "GuardRing", "Mirror", "Pair", "Pocket", "ResArray", "Unit"]

@@ -5,7 +5,7 @@ from pathlib import Path
 from .blocks import ReferenceCore
 from .blocks.stage import candidate
 from .blocks.write import write
-from .cells import GuardRing, Mirror, Unit
+from .cells import Cascode, GuardRing, Mirror, Pair, Unit
 from .errors import GeometryError
 
 VDD = 0.6
@@ -22,6 +22,17 @@ def mirror(args):
     unit = Unit(w=args.unit_w, l=args.l, nf=args.nf)
     cell = Mirror(device=args.device, ratio=ratio_of(args.ratio), unit=unit, dummies=args.dummies, rows=args.rows,
                   name=args.name)
+    return cell, args.out
+
+
+def pair(args):
+    cell = Pair(device=args.device, unit=Unit(w=args.w, l=args.l), m=args.m, placement=args.placement,
+                dummies=args.dummies, allow_offset=args.allow_offset, name=args.name)
+    return cell, args.out
+
+
+def cascode(args):
+    cell = Cascode(device=args.device, unit=Unit(w=args.w, l=args.l), m=args.m, dummies=args.dummies, name=args.name)
     return cell, args.out
 
 
@@ -55,6 +66,28 @@ def parser():
     one.add_argument("--name")
     one.add_argument("--out", default="build/")
     one.set_defaults(build=mirror)
+
+    one = cells.add_parser("pair", help="differential pair, A and B about a common centroid with a shared tail")
+    one.add_argument("--device", required=True)
+    one.add_argument("--w", type=float, required=True, help="unit width in um")
+    one.add_argument("--l", type=float, required=True, help="length in um")
+    one.add_argument("--placement", default="ABBA", help="ABBA in one row, ABBA/BAAB in two")
+    one.add_argument("--m", type=int, help="units a side, a multiple of the placement's (default: the placement's)")
+    one.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    one.add_argument("--allow-offset", action="store_true", help="draw a placement whose centroids differ")
+    one.add_argument("--name")
+    one.add_argument("--out", default="build/")
+    one.set_defaults(build=pair)
+
+    one = cells.add_parser("cascode", help="native cascode device of m units")
+    one.add_argument("--device", default="nfet_03v3_nvt")
+    one.add_argument("--w", type=float, required=True, help="unit width in um")
+    one.add_argument("--l", type=float, required=True, help="length in um")
+    one.add_argument("--m", type=int, default=1, help="units in parallel")
+    one.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    one.add_argument("--name")
+    one.add_argument("--out", default="build/")
+    one.set_defaults(build=cascode)
 
     one = cells.add_parser("ring", help="wrap a GDS file in a closed tap ring")
     one.add_argument("--kind", required=True)

@@ -6,6 +6,8 @@ LAYERS = {
     "psdm.drawing": (94, 20),
     "nsdm.drawing": (93, 44),
     "lvtn.drawing": (125, 44),
+    "hvi.drawing": (75, 20),
+    "areaid.lvNative": (81, 60),
     "poly.drawing": (66, 20),
     "npc.drawing": (95, 20),
     "licon1.drawing": (66, 44),

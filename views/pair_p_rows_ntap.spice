@@ -1,0 +1,12 @@
+* pair_p_rows_ntap, written by eleva
+
+.subckt pair_p_rows GA GB DA DB TAIL VNW
+XA_1 DA GA TAIL VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XA_2 DA GA TAIL VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XB_1 DB GB TAIL VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XB_2 DB GB TAIL VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends
+
+.subckt pair_p_rows_ntap GA GB DA DB TAIL VNW
+Xpair_p_rows GA GB DA DB TAIL VNW pair_p_rows
+.ends

@@ -1,0 +1,10 @@
+* pair_skewed, written by eleva
+
+.subckt pair_skewed GA GB DA DB TAIL VSUB
+XA_1 DA GA TAIL VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+XA_2 DA GA TAIL VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+XB_1 DB GB TAIL VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+XB_2 DB GB TAIL VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+XDUMMY_1 DA DA DA VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+XDUMMY_2 DB DB DB VSUB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25
+.ends
