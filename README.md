@@ -59,6 +59,41 @@ six (`signoff run signoff/primitives.toml` on commit 57fa75a, which ended in SIG
 second fault reads -50.0 % on bias_mirror_ptap, one unit in two (`signoff run signoff/primitives.toml
 --only lvs,spec` on a copy with the patch applied, where LVS passed).
 
+`Pair(device, unit, m, placement, dummies)` draws a differential pair in nfet_01v8_lvt or
+pfet_01v8_lvt, with A and B on one tail (TAIL). The placement string gives the order of the units
+in each row, `ABBA` in one row and `ABBA/BAAB` in two, and m units a side repeat it along the row
+(by default m is the string's own count). A's gates are contacted above the row and B's below,
+each on an li bus that runs across every gate of the row and out to a met1 column, A's to the
+left and B's to the right. A's drains reach a met2 track above the row and B's a track below at
+the same distance, and every tail strip reaches a tail track on both sides. Every unit of A thus
+carries the same wire as every unit of B. In two rows the second row sits below the first, the
+gate columns run past both, and met3 straps beside the array join the rows' drain and tail
+tracks. A dummy at each row end shares the end strip (a drain in ABBA) and has its gate and far
+terminal on that same net, so it carries no current. A string whose centroids of A and B differ
+is refused with the distance in the message, unless `allow_offset=True` (`--allow-offset`) is
+given. AABB at W 2 L 1 is refused at 3.35 um, two gate pitches and the diffusion break that
+separates DA from DB.
+
+`Cascode(device="nfet_03v3_nvt", unit, m)` draws m units of the native device in parallel, with
+ports D G S VSUB. Its diffusion sits under the thick-oxide marker (hvi, 0.33 um past the
+diffusion), the native marker (areaid.lvNative) and lvtn, and islands keep 0.3 um apart. The
+kit's bins take L from 0.5 to 0.905 um (the last bin ends at 0.908 um) and W from 0.42 um. Both
+cells centre each gate contact on the 5 nm grid, half a step left of the gate's centre where L
+is an odd multiple of 5 nm, so L 0.155 and 0.905 are drawn.
+
+| cell | device | placement | unit (um) | gate a side | ports |
+|---|---|---|---|---|---|
+| pair_n_ptap | nfet_01v8_lvt | ABBA/BAAB | W 4, L 0.5 | 8 um^2 | GA GB DA DB TAIL VSUB |
+| pair_p_ntap | pfet_01v8_lvt | ABBA | W 4, L 0.35 | 2.8 um^2 | GA GB DA DB TAIL VNW |
+| cascode_ptap | nfet_03v3_nvt | 2 units | W 4, L 0.5 | 4 um^2 | D G S VSUB |
+
+pair_p_ntap is the request's example (`eleva cell pair --device pfet_01v8_lvt --w 4 --l 0.35
+--placement ABBA`, under the name pair_p). Five more cells in rings hold the generator at its
+edges through the same checks: a two-row NMOS pair at W 0.42 L 0.155 with m 8, a PMOS AB/BA
+without dummies, ABAB and AABB drawn with `allow_offset` (a diffusion break, and dummies on the
+tail), and the cascode at W 0.42 L 0.905 with three units. `signoff run signoff/primitives.toml`
+on commit f7dd598 passed all 22 cells through DRC, LVS, extraction and LEF.
+
 Every drawn cell is written as SPICE, GDS and LEF (`NAME.lef`, one MACRO of CLASS BLOCK with its
 size, each labelled port as a PIN on the metal it is labelled on, and all other metal as OBS).
 Cells are drawn with the lower-left corner of their extent on the origin, so the LEF's ORIGIN is
@@ -118,13 +153,18 @@ sources as they were when the venv was made, and `rm -r .venv && make venv` brin
     eleva cell ring --kind ptap --around build/mirror.gds
     eleva cell mirror --device pfet_01v8_lvt --ratio 4:2:2 --unit-w 2 --l 1 --dummies --rows 2 --name pm --out build/
     eleva cell ring --kind ntap --around build/pm.gds     # build/pm_ntap.*, n-well on port VNW
+    eleva cell pair --device pfet_01v8_lvt --w 4 --l 0.35 --placement ABBA          # build/pair.*
+    eleva cell pair --device nfet_01v8_lvt --w 4 --l 0.5 --placement ABBA/BAAB --name pn
+    eleva cell cascode --device nfet_03v3_nvt --w 4 --l 0.5 --m 2                    # build/cascode.*
     eleva block bias --vdd 0.6 --branches 4         # build/bias.spice and build/bias_bench.spice
     eleva block ifamp_stage --vdd 0.6               # build/ifamp_stage.spice and its bench parameters
 
-    from eleva import Mirror, GuardRing, Unit
+    from eleva import Cascode, GuardRing, Mirror, Pair, Unit
     m = Mirror(device="nfet_01v8_lvt", ratio=(1, 1, 1, 1), unit=Unit(w=2.0, l=0.5), dummies=True)
     m.write("build/")                        # build/mirror.spice, build/mirror.gds, build/mirror.lef
     GuardRing(kind="ptap", around=m).write("build/")   # build/mirror_ptap.*
+    p = Pair(device="pfet_01v8_lvt", unit=Unit(w=4, l=0.35), placement="ABBA")
+    GuardRing(kind="ntap", around=p).write("build/")   # build/pair_ntap.*
 
 A ratio entry counts units, and the SPICE view has one instance per unit, never `m=`. Cells are
 frozen dataclasses and refuse illegal parameters with `eleva.GeometryError`, which names the
