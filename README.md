@@ -65,8 +65,9 @@ in each row, `ABBA` in one row and `ABBA/BAAB` in two, and m units a side repeat
 (by default m is the string's own count). A's gates are contacted above the row and B's below,
 each on an li bus that runs across every gate of the row and out to a met1 column, A's to the
 left and B's to the right. A's drains reach a met2 track above the row and B's a track below at
-the same distance, and every tail strip reaches a tail track on both sides. Every unit of A thus
-carries the same wire as every unit of B. In two rows the second row sits below the first, the
+the same distance, and every tail strip reaches a tail track on both sides. A's and B's gate buses
+are thus of one length, and their drain vias sit at one distance from the diffusion (a test reads
+both from the GDS). In two rows the second row sits below the first, the
 gate columns run past both, and met3 straps beside the array join the rows' drain and tail
 tracks. A dummy at each row end shares the end strip (a drain in ABBA) and has its gate and far
 terminal on that same net, so it carries no current. A string whose centroids of A and B differ
