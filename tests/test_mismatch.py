@@ -1,6 +1,16 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from eleva.tech.mismatch import GLOBALS, KitError, mirror_sigma_pct, pelgrom_sigma, vth_coefficient
+
+REPO = Path(__file__).resolve().parent.parent
+SAMPLES = 30
+BAND = 1.5  # simulated sigma against the estimate, either way
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 PARAMETERS = """\
 .param
@@ -63,3 +73,99 @@ def test_mirror_output_by_hand():
 def test_sizes_must_be_positive(width, length, units):
     with pytest.raises(ValueError, match="must be positive"):
         pelgrom_sigma(5e-3, width, length, units)
+
+
+# SIMULATION AGAINST ESTIMATE
+
+def signoff_sim(bench, names):
+    """Range and sigma of each name over a 30-sample signoff sim at tt on the extracted netlists.
+
+    Every sample's log must hold exactly one value under each name, because the statistic would
+    otherwise mix samples.
+    """
+    command = ["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt", "--samples", str(SAMPLES)]
+    try:
+        done = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=1800,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        pytest.fail("signoff is not on PATH")
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(command)} ran past 1800 s")
+    output = done.stdout + done.stderr
+    if done.returncode:
+        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{output[-2000:]}")
+
+    summary = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} tt ")]
+    folder = re.search(r"runs in (\S+)", done.stdout)
+    if len(summary) != 1 or not folder:
+        pytest.fail(f"no single summary line and run folder for {bench}:\n{output[-2000:]}")
+
+    figures = {}
+    for name in names:
+        found = re.search(rf"\b{name}=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)", summary[0])
+        if not found:
+            pytest.fail(f"{name} is not in the summary: {summary[0]}")
+        figures[name] = tuple(float(value) for value in found.groups())
+
+    logs = sorted((REPO / folder.group(1) / bench).glob("tt_sample_*/run.log"))
+    if len(logs) != SAMPLES:
+        pytest.fail(f"{len(logs)} sample logs for {bench}, not {SAMPLES}")
+    for log in logs:
+        text = log.read_text()
+        for name in names:
+            count = len(re.findall(rf"^{name} = {NUMBER}\s*$", text, re.MULTILINE))
+            if count != 1:
+                pytest.fail(f"{log} holds {count} values of {name}")
+    return figures
+
+
+def within_band(name, simulated, estimate):
+    print(f"{name}: simulated sigma {simulated:.4g}, estimate {estimate:.4g}, ratio {simulated / estimate:.3f}")
+    return 1 / BAND <= simulated / estimate <= BAND
+
+
+@pytest.fixture(scope="module")
+def mirror_figures():
+    return signoff_sim("mismatch", ["dev2_pct", "dev3_pct", "dev4_pct", "gmid"])
+
+
+@pytest.mark.parametrize("name", ["dev2_pct", "dev3_pct", "dev4_pct"])
+def test_mirror_sigma_against_pelgrom(mirror_figures, name):
+    # bias_mirror_ptap, nfet_01v8_lvt W 12.5 L 10 and two units an output
+    # gm/ID is the middle of its printed range, which mismatch moves by about 1e-4 of its value.
+    low, high, _ = mirror_figures["gmid"]
+    gm_id = (low + high) / 2
+    assert 20 < gm_id < 35, f"gm/ID {gm_id} is out of weak inversion"
+    estimate = mirror_sigma_pct(vth_coefficient("nfet_01v8_lvt"), gm_id, 12.5, 10, 2)
+    simulated = mirror_figures[name][2]
+    assert within_band(name, simulated, estimate), f"{name}: sigma {simulated} % against {estimate:.4g} % at gm/ID {gm_id:.4g}"
+
+
+# PAIRS
+# These run once the pairs' layouts and [library] entries reach this branch.
+PAIRS = {"vos_n_mv": ("nfet_01v8_lvt", 4, 0.5, 4), "vos_p_mv": ("pfet_01v8_lvt", 4, 0.35, 2)}  # W, L in um, units a side
+RESIDUALS = ["residual_n_pa", "residual_p_pa"]
+pairs_drawn = pytest.mark.skipif(not (REPO / "build" / "pair_n_ptap.gds").is_file(),
+                                 reason="build/pair_n_ptap.gds is missing, so the pairs are not drawn on this branch yet")
+
+
+@pytest.fixture(scope="module")
+def pair_figures():
+    return signoff_sim("offset", [*PAIRS, *RESIDUALS])
+
+
+@pairs_drawn
+def test_pair_loops_settle(pair_figures):
+    # 100 pA is 2e-4 of a side's 0.5 uA
+    for name in RESIDUALS:
+        low, high, _ = pair_figures[name]
+        assert max(abs(low), abs(high)) < 100, f"{name} spans {low}..{high} pA"
+
+
+@pairs_drawn
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_sigma_against_pelgrom(pair_figures, name):
+    device, width, length, units = PAIRS[name]
+    estimate = pelgrom_sigma(vth_coefficient(device), width, length, units) * 1e3
+    simulated = pair_figures[name][2]
+    assert within_band(name, simulated, estimate), f"{name}: sigma {simulated} mV against {estimate:.4g} mV"
