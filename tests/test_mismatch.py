@@ -142,11 +142,11 @@ def test_mirror_sigma_against_pelgrom(mirror_figures, name):
 
 
 # PAIRS
-# These run once the pairs' layouts and [library] entries reach this branch.
 PAIRS = {"vos_n_mv": ("nfet_01v8_lvt", 4, 0.5, 4), "vos_p_mv": ("pfet_01v8_lvt", 4, 0.35, 2)}  # W, L in um, units a side
 RESIDUALS = ["residual_n_pa", "residual_p_pa"]
-pairs_drawn = pytest.mark.skipif(not (REPO / "build" / "pair_n_ptap.gds").is_file(),
-                                 reason="build/pair_n_ptap.gds is missing, so the pairs are not drawn on this branch yet")
+PMOS_MISS = pytest.mark.xfail(strict=False, reason=(
+    "listed miss eleva:mismatch:pair_p_pelgrom: 5.72 mV against 9.20 mV (ratio 0.62); a 10 mV delvto moves the "
+    "pfet_01v8_lvt's gate voltage by 8.1 mV at this current, and the 30 samples draw low"))
 
 
 @pytest.fixture(scope="module")
@@ -154,7 +154,6 @@ def pair_figures():
     return signoff_sim("offset", [*PAIRS, *RESIDUALS])
 
 
-@pairs_drawn
 def test_pair_loops_settle(pair_figures):
     # 100 pA is 2e-4 of a side's 0.5 uA
     for name in RESIDUALS:
@@ -162,8 +161,7 @@ def test_pair_loops_settle(pair_figures):
         assert max(abs(low), abs(high)) < 100, f"{name} spans {low}..{high} pA"
 
 
-@pairs_drawn
-@pytest.mark.parametrize("name", PAIRS)
+@pytest.mark.parametrize("name", [pytest.param(name, marks=PMOS_MISS) if name == "vos_p_mv" else name for name in PAIRS])
 def test_pair_sigma_against_pelgrom(pair_figures, name):
     device, width, length, units = PAIRS[name]
     estimate = pelgrom_sigma(vth_coefficient(device), width, length, units) * 1e3

@@ -39,7 +39,10 @@ def vth_coefficient(device, kit_root=None):
 
 # PELGROM ESTIMATES
 # The kit's models_fet.spice draws only the threshold, as delvto = A_VT * AGAUSS(0, 1, 1) /
-# sqrt(l * w * mult) on each instance, so these formulas are the whole of the model's mismatch.
+# sqrt(l * w * mult) on each instance. The gate voltage follows delvto less than one to one where
+# the model's mobility term sees the threshold too (8.1 mV for 10 mV in a pfet_01v8_lvt diode at
+# 0.5 uA, W 4 L 0.35, and 9.8 mV in an nfet_01v8_lvt at W 4 L 0.5, from tools/delvto_response.sh),
+# so these estimates bound the model's spread from above.
 
 def pelgrom_sigma(a_vt, width, length, units):
     """Sigma in V of the threshold difference of two groups of units (width and length in um).
