@@ -280,37 +280,7 @@ class Mirror(Cell):
         strip_metal = via + 2 * rule("via.4a") + 10
         drain_nets = [self.branch_net(k) for k in range(len(self.ratio))]
 
-        # Strips: (x of left edge, net), merged where two fingers share one
-        strips = {}
-        for finger in fingers:
-            strips[finger.x - STRIP] = finger.left
-            strips[finger.x + length] = finger.right
-
-        # Diffusion islands
-        island_start, island_end = None, None
-        for finger in fingers:
-            if finger.x - STRIP != island_end:
-                if island_start is not None:
-                    d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
-                island_start = finger.x - STRIP
-            island_end = finger.x + length
-        d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
-        edges = sorted(strips)
-        row_left, row_right = edges[0], edges[-1] + STRIP
-        grow = rule("nsd.5a")
-        d.rect(p.implant, row_left - grow, -grow, row_right + grow, width + grow)
-        d.rect("lvtn.drawing", row_left - LVTN_GROW, -LVTN_GROW, row_right + LVTN_GROW, width + LVTN_GROW)
-
-        # Strip contacts: licon, li, mcon, met1
-        margin = rule("licon.5c")
-        strip_metal_span = {}
-        for left, net in strips.items():
-            centre = left + STRIP // 2
-            low, high = d.cuts_along_y("licon1.drawing", centre, margin, width - margin, licon, rule("licon.2"))
-            li_low, li_high = low - LI_OVER, high + LI_OVER
-            d.box("li1.drawing", centre, (li_low + li_high) // 2, licon, li_high - li_low)
-            mlow, mhigh = d.cuts_along_y("mcon.drawing", centre, li_low, li_high, mcon, rule("ct.2"))
-            strip_metal_span[left] = (mlow - rule("m1.5"), mhigh + rule("m1.5"))
+        strips, row_left, row_right, strip_metal_span = diffusion(d, fingers, width, length, p.implant)
 
         # Gates
         gate_licon_low = width + GATE_CONTACT
@@ -398,6 +368,45 @@ def middle(sequence, extra, late=False):
         else:
             placed.append(branch)
     return [*sequence[:split], *placed, *sequence[split:]]
+
+
+def diffusion(d, fingers, width, length, implant):
+    """Islands of a row of fingers, their implant and lvtn, and the contacted strips between the gates.
+
+    Returns the strips (left edge to net), the row's outer edges and each strip's met1 span."""
+
+    # Strips, merged where two fingers share one
+    strips = {}
+    for finger in fingers:
+        strips[finger.x - STRIP] = finger.left
+        strips[finger.x + length] = finger.right
+
+    # Islands
+    island_start, island_end = None, None
+    for finger in fingers:
+        if finger.x - STRIP != island_end:
+            if island_start is not None:
+                d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
+            island_start = finger.x - STRIP
+        island_end = finger.x + length
+    d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
+    edges = sorted(strips)
+    row_left, row_right = edges[0], edges[-1] + STRIP
+    grow = rule("nsd.5a")
+    d.rect(implant, row_left - grow, -grow, row_right + grow, width + grow)
+    d.rect("lvtn.drawing", row_left - LVTN_GROW, -LVTN_GROW, row_right + LVTN_GROW, width + LVTN_GROW)
+
+    # Strip contacts: licon, li, mcon, met1
+    licon, mcon = rule("licon.1"), rule("mcon.1")
+    metal_span = {}
+    for left in strips:
+        centre = left + STRIP // 2
+        low, high = d.cuts_along_y("licon1.drawing", centre, rule("licon.5c"), width - rule("licon.5c"), licon, rule("licon.2"))
+        li_low, li_high = low - LI_OVER, high + LI_OVER
+        d.box("li1.drawing", centre, (li_low + li_high) // 2, licon, li_high - li_low)
+        mlow, mhigh = d.cuts_along_y("mcon.drawing", centre, li_low, li_high, mcon, rule("ct.2"))
+        metal_span[left] = (mlow - rule("m1.5"), mhigh + rule("m1.5"))
+    return strips, row_left, row_right, metal_span
 
 
 def gate_contact(d, centre, low, length):

@@ -2,7 +2,7 @@ import dataclasses
 
 from ..draw import Drawing
 from ..tech.rules import rule
-from .mirror import BUS_END, BUS_HEIGHT, BUS_PITCH, GATE_CONTACT, LI_OVER, LVTN_GROW, NPC_GROW, STRIP, gate_contact
+from .mirror import BUS_END, BUS_HEIGHT, BUS_PITCH, GATE_CONTACT, LI_OVER, NPC_GROW, STRIP, diffusion, gate_contact
 
 # TWO-SIDED ROW GEOMETRY (nm)
 LEVEL = 510          # second contact level past the gate bus, for the dummies' ties
@@ -103,36 +103,7 @@ def draw_row(placed, width, length, style, reach):
     strip_metal = via + 2 * rule("via.4a") + 10
     level = levels(width)
 
-    # Strips, merged where two gates share one
-    strips = {}
-    for g in placed:
-        strips[g.x - STRIP] = g.left
-        strips[g.x + length] = g.right
-
-    # Diffusion islands
-    island_start, island_end = None, None
-    for g in placed:
-        if g.x - STRIP != island_end:
-            if island_start is not None:
-                d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
-            island_start = g.x - STRIP
-        island_end = g.x + length
-    d.rect("diff.drawing", island_start, 0, island_end + STRIP, width)
-    edges = sorted(strips)
-    row_left, row_right = edges[0], edges[-1] + STRIP
-    grow = rule("nsd.5a")
-    d.rect(style.implant, row_left - grow, -grow, row_right + grow, width + grow)
-    d.rect("lvtn.drawing", row_left - LVTN_GROW, -LVTN_GROW, row_right + LVTN_GROW, width + LVTN_GROW)
-
-    # Strip contacts
-    metal_span = {}
-    for left, net in strips.items():
-        centre = left + STRIP // 2
-        low, high = d.cuts_along_y("licon1.drawing", centre, rule("licon.5c"), width - rule("licon.5c"), licon, rule("licon.2"))
-        li_low, li_high = low - LI_OVER, high + LI_OVER
-        d.box("li1.drawing", centre, (li_low + li_high) // 2, licon, li_high - li_low)
-        mlow, mhigh = d.cuts_along_y("mcon.drawing", centre, li_low, li_high, mcon, rule("ct.2"))
-        metal_span[left] = (mlow - rule("m1.5"), mhigh + rule("m1.5"))
+    strips, row_left, row_right, metal_span = diffusion(d, placed, width, length, style.implant)
 
     # Gates, contacted on their net's side; dummies one level further out
     sides = {"top": style.top, "bottom": style.bottom}
