@@ -95,6 +95,30 @@ without dummies, ABAB and AABB drawn with `allow_offset` (a diffusion break, and
 tail), and the cascode at W 0.42 L 0.905 with three units. `signoff run signoff/primitives.toml`
 on commit f7dd598 passed all 22 cells through DRC, LVS, extraction and LEF.
 
+Two benches give the primitives' own mismatch at tt, as stretch rows of 30 samples on the
+extracted netlists. `benches/mirror_mismatch.sp` reads each output of bias_mirror_ptap against
+output 1 at 0.44 uA into the diode, every output held at the diode's voltage, and prints the
+diode's gm/ID (24.9) from a 1 % step of its current. `benches/pair_offset.sp` finds the gate
+difference V(GB) - V(GA) that equalises the drain currents of each pair on a 1 uA tail. The
+estimate beside each figure is Pelgrom's, A_VT sqrt(2 / (W L n)) with n units a side and the
+kit's threshold coefficient (`sw_mm_vth0`, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for
+pfet_01v8_lvt), times gm/ID for the mirror. `tests/test_mismatch.py` runs the same 30 samples and
+holds each ratio within a factor of 1.5.
+
+| figure | sigma, 30 samples | estimate | ratio |
+|---|---|---|---|
+| bias_mirror_ptap, output 2 against output 1 | 1.41 % | 1.22 % | 1.16 |
+| bias_mirror_ptap, output 3 against output 1 | 1.33 % | 1.22 % | 1.09 |
+| bias_mirror_ptap, output 4 against output 1 | 1.33 % | 1.22 % | 1.09 |
+| pair_n_ptap, offset | 2.80 mV | 2.73 mV | 1.02 |
+| pair_p_ntap, offset | 5.72 mV | 9.20 mV | 0.62 |
+
+The PMOS pair misses the factor of 1.5 and is listed in `signoff/pending`. The kit draws only
+the threshold, but the pfet_01v8_lvt's gate voltage moves by 8.1 mV for a 10 mV draw at this
+current (9.8 mV for the nfet_01v8_lvt, `tools/delvto_response.sh`), which puts the expected sigma
+near 7.5 mV, and these 30 samples read low. The figures are from `signoff run
+signoff/primitives.toml` on commit d2a6218, which ended in SIGNOFF PASS.
+
 Every drawn cell is written as SPICE, GDS and LEF (`NAME.lef`, one MACRO of CLASS BLOCK with its
 size, each labelled port as a PIN on the metal it is labelled on, and all other metal as OBS).
 Cells are drawn with the lower-left corner of their extent on the origin, so the LEF's ORIGIN is
@@ -179,7 +203,7 @@ writes nothing.
 | path | contents |
 |---|---|
 | eleva/ | tech (layers, rules, bins), drawing, cells, views, blocks, checks, sim, command line |
-| tools/ | generators of committed tables, the restored res_xhigh_po model, the study's runs (`tools/study/`) |
+| tools/ | generators of committed tables, the restored res_xhigh_po model, the study's runs (`tools/study/`), the centroid survey and the threshold response of the kit's models |
 | benches/ | ngspice testbenches and the reference stand-in |
 | signoff/ | configurations, the locked limits copies, pending |
 | views/ | committed SPICE and LEF views, written by `make views` and compared by signoff |
