@@ -63,6 +63,8 @@ views: venv
 	$(ELEVA) cell ring --kind ptap --around build/pair_skewed.gds >/dev/null
 	$(ELEVA) cell pair --device nfet_01v8_lvt --w 2 --l 1 --placement AABB --allow-offset --name pair_split --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ptap --around build/pair_split.gds >/dev/null
+	$(ELEVA) cell pair --device nfet_01v8_lvt --w 1 --l 0.5 --placement AA/BB --allow-offset --name pair_stacked --out build/ >/dev/null
+	$(ELEVA) cell ring --kind ptap --around build/pair_stacked.gds >/dev/null
 	$(ELEVA) cell cascode --device nfet_03v3_nvt --w 0.42 --l 0.905 --m 3 --name cascode_longest --out build/ >/dev/null
 	$(ELEVA) cell ring --kind ptap --around build/cascode_longest.gds >/dev/null
 

@@ -190,6 +190,16 @@ def test_a_split_placement_drawn_on_request(tmp_path):
     assert abs(a[0] - b[0]) == pytest.approx(pair.offset_um() * 1000) == 3350
 
 
+def test_rows_of_one_letter_each_drawn_on_request(tmp_path):
+    pair = Pair(device=NFET, unit=Unit(w=1, l=0.5), placement="AA/BB", allow_offset=True, name="stacked")
+    pair.write(tmp_path)
+    gates = gate_nets(tmp_path / "stacked.gds", "stacked")
+    layout, top = flat(tmp_path / "stacked.gds", "stacked")
+
+    assert sorted(net for net, _ in gates) == ["GA", "GA", "GB", "GB", *["dummy"] * 4]
+    assert sorted(text for text, _, _ in labels(layout, top, MET2_LABEL)) == ["DA", "DB", "TAIL"]
+
+
 @pytest.mark.parametrize("placement", ["", "ABCA", "abba", "ABBA/BA", "AB/BA/AB", "AAB", "ABBA/", None, 4])
 def test_placement_refused(placement):
     with pytest.raises(GeometryError) as caught:

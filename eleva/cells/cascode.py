@@ -65,7 +65,7 @@ class Cascode(Cell):
         placed = self._gates()
         left = placed[0].x - STRIP
         reach = {"G": left - TIE_GAP}
-        style = Style(self.polarity.implant, THICK_BREAK, Side("G", ("D",)), Side(None, ("S",)))
+        style = Style(self.polarity.implant, Side("G", ("D",)), Side(None, ("S",)))
         made = draw_row(placed, width, length, style, reach)
         d = Drawing()
         d.merge(made.drawing)

@@ -103,7 +103,7 @@ class Pair(Cell):
     # LAYOUT
 
     def _style(self):
-        return Style(self.polarity.implant, BREAK, Side("GA", ("DA", "TAIL")), Side("GB", ("DB", "TAIL")))
+        return Style(self.polarity.implant, Side("GA", ("DA", "TAIL")), Side("GB", ("DB", "TAIL")))
 
     def _row_gates(self):
         return [gates(letters, NETS, "TAIL", self.dummies, BREAK, nm(self.unit.l)) for letters in self.row_letters()]
@@ -147,17 +147,15 @@ class Pair(Cell):
             d.pin("met1", net, reach[net] - half, max(ys) - PAD // 2, reach[net] + half, max(ys) + PAD // 2)
 
         if len(drawn) == 1:
-            made, _ = drawn[0]
-            for net, side in (("DA", "top"), ("DB", "bottom"), ("TAIL", "top")):
-                x0, x1 = made.spans[side, net]
-                y0 = made.tracks[side, net]
-                d.pin("met2", net, x0, y0, x1, y0 + BUS_HEIGHT)
+            self._pins(d, drawn)
             return d
 
-        # Two rows: each drain and the tail joined by a met3 strap beside the array
+        # Two rows: each drain and the tail joined by a met3 strap beside the array, where both rows hold it
         straps = {"DA": reach["GA"] - STRAP_PITCH, "DB": reach["GB"] + STRAP_PITCH, "TAIL": reach["GB"] + 2 * STRAP_PITCH}
         via2 = rule("via2.1a_a")
         for net, x in straps.items():
+            if sum(any(track_net == net for _, track_net in made.tracks) for made, _ in drawn) < 2:
+                continue
             centres = []
             for made, dy in drawn:
                 for (side, track_net), y0 in made.tracks.items():
@@ -170,9 +168,13 @@ class Pair(Cell):
                     d.box("via2.drawing", x, centre, via2, via2)
                     centres.append(centre)
             d.rect("met3.drawing", x - STRAP // 2, min(centres) - STRAP // 2, x + STRAP // 2, max(centres) + STRAP // 2)
-        first, dy = drawn[0]
-        for net, side in (("DA", "top"), ("DB", "bottom"), ("TAIL", "top")):
-            x0, x1 = first.spans[side, net]
-            y0 = first.tracks[side, net] + dy
-            d.pin("met2", net, x0, y0, x1, y0 + BUS_HEIGHT)
+        self._pins(d, drawn)
         return d
+
+    def _pins(self, d, drawn):
+        """Drain and tail labels on the first row that holds each track."""
+        for net, side in (("DA", "top"), ("DB", "bottom"), ("TAIL", "top")):
+            made, dy = next((made, dy) for made, dy in drawn if (side, net) in made.tracks)
+            x0, x1 = made.spans[side, net]
+            y0 = made.tracks[side, net] + dy
+            d.pin("met2", net, x0, y0, x1, y0 + BUS_HEIGHT)

@@ -29,7 +29,6 @@ class Side:
 @dataclasses.dataclass(frozen=True)
 class Style:
     implant: str
-    break_width: int     # diffusion spacing between islands
     top: Side
     bottom: Side
 
@@ -37,8 +36,6 @@ class Style:
 @dataclasses.dataclass(frozen=True)
 class Drawn:
     drawing: Drawing
-    left: int            # outer edges of the row's strips
-    right: int
     tracks: dict         # (side, net) to the y0 of its met2 track
     spans: dict          # (side, net) to the x0, x1 of that track
     gate_bus: dict       # side to (low, high) of its li gate bus
@@ -103,7 +100,7 @@ def draw_row(placed, width, length, style, reach):
     strip_metal = via + 2 * rule("via.4a") + 10
     level = levels(width)
 
-    strips, row_left, row_right, metal_span = diffusion(d, placed, width, length, style.implant)
+    strips, _, _, metal_span = diffusion(d, placed, width, length, style.implant)
 
     # Gates, contacted on their net's side; dummies one level further out
     sides = {"top": style.top, "bottom": style.bottom}
@@ -182,7 +179,7 @@ def draw_row(placed, width, length, style, reach):
             else:
                 low = min(low, via_centre - reach_via)
         d.rect("met1.drawing", centre - strip_metal // 2, low, centre + strip_metal // 2, high)
-    return Drawn(d, row_left, row_right, tracks, spans, gate_bus)
+    return Drawn(d, tracks, spans, gate_bus)
 
 
 def column(d, x, y_low, y_high, bus):

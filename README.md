@@ -89,11 +89,10 @@ is an odd multiple of 5 nm, so L 0.155 and 0.905 are drawn.
 | cascode_ptap | nfet_03v3_nvt | 2 units | W 4, L 0.5 | 4 um^2 | D G S VSUB |
 
 pair_p_ntap is the request's example (`eleva cell pair --device pfet_01v8_lvt --w 4 --l 0.35
---placement ABBA`, under the name pair_p). Five more cells in rings hold the generator at its
+--placement ABBA`, under the name pair_p). Six more cells in rings hold the generator at its
 edges through the same checks: a two-row NMOS pair at W 0.42 L 0.155 with m 8, a PMOS AB/BA
-without dummies, ABAB and AABB drawn with `allow_offset` (a diffusion break, and dummies on the
-tail), and the cascode at W 0.42 L 0.905 with three units. `signoff run signoff/primitives.toml`
-on commit f7dd598 passed all 22 cells through DRC, LVS, extraction and LEF.
+without dummies, ABAB, AABB and AA/BB drawn with `allow_offset` (a diffusion break, dummies on the
+tail, and rows that hold one side each), and the cascode at W 0.42 L 0.905 with three units.
 
 Two benches give the primitives' own mismatch at tt, as stretch rows of 30 samples on the
 extracted netlists. `benches/mirror_mismatch.sp` reads each output of bias_mirror_ptap against
