@@ -207,7 +207,7 @@ def test_placement_refused(placement):
     assert caught.value.field == "placement"
 
 
-@pytest.mark.parametrize("m", [0, 1, 3, 5, True, 2.0, "4"])
+@pytest.mark.parametrize("m", [0, 1, 3, 5, 66, True, 2.0, "4"])
 def test_units_a_side_refused(m):
     with pytest.raises(GeometryError) as caught:
         Pair(device=NFET, unit=Unit(w=1, l=0.5), m=m, placement="ABBA")

@@ -11,6 +11,7 @@ from .unit import Unit
 
 NETS = {"A": ("GA", "DA"), "B": ("GB", "DB")}
 ROW_GAP = 600        # between the facing met2 tracks of two rows
+MOST = 64            # units a side
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,9 +29,9 @@ class Pair(Cell):
     def __post_init__(self):
         if not isinstance(self.unit, Unit):
             raise GeometryError("unit", self.unit, "a Unit(w, l, nf)")
-        check_device(self.device, self.unit.w / self.unit.nf, self.unit.l)
         if self.device not in DEVICES:
             raise GeometryError("device", self.device, f"the pair draws {', '.join(DEVICES)}")
+        check_device(self.device, self.unit.w / self.unit.nf, self.unit.l)
         if self.unit.nf != 1:
             raise GeometryError("unit.nf", self.unit.nf, "the pair draws one finger a unit so far")
         rows = self.placement.split("/") if isinstance(self.placement, str) else []
@@ -42,8 +43,8 @@ class Pair(Cell):
         if count != self.placement.count("B"):
             raise GeometryError("placement", self.placement, "as many units of A as of B")
         m = count if self.m is None else self.m
-        if isinstance(m, bool) or not isinstance(m, int) or m < count or m % count:
-            raise GeometryError("m", self.m, f"a whole multiple of {count}, the units a side in {self.placement}")
+        if isinstance(m, bool) or not isinstance(m, int) or m < count or m % count or m > MOST:
+            raise GeometryError("m", self.m, f"a whole multiple of {count}, the units a side in {self.placement}, up to {MOST}")
         object.__setattr__(self, "m", m)
         for flag in ("dummies", "allow_offset"):
             if not isinstance(getattr(self, flag), bool):
