@@ -93,6 +93,8 @@ pair_p_ntap is the request's example (`eleva cell pair --device pfet_01v8_lvt --
 edges through the same checks: a two-row NMOS pair at W 0.42 L 0.155 with m 8, a PMOS AB/BA
 without dummies, ABAB, AABB and AA/BB drawn with `allow_offset` (a diffusion break, dummies on the
 tail, and rows that hold one side each), and the cascode at W 0.42 L 0.905 with three units.
+`signoff run signoff/primitives.toml` on commit 7cf6691 passed all 23 cells through DRC, LVS,
+extraction and LEF.
 
 Two benches give the primitives' own mismatch at tt, as stretch rows of 30 samples on the
 extracted netlists. `benches/mirror_mismatch.sp` reads each output of bias_mirror_ptap against
