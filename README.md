@@ -110,7 +110,7 @@ holds each ratio within a factor of 1.5.
 |---|---|---|---|
 | bias_mirror_ptap, output 2 against output 1 | 1.41 % | 1.22 % | 1.16 |
 | bias_mirror_ptap, output 3 against output 1 | 1.33 % | 1.22 % | 1.09 |
-| bias_mirror_ptap, output 4 against output 1 | 1.33 % | 1.22 % | 1.09 |
+| bias_mirror_ptap, output 4 against output 1 | 1.33 % | 1.22 % | 1.10 |
 | pair_n_ptap, offset | 2.80 mV | 2.73 mV | 1.02 |
 | pair_p_ntap, offset | 5.72 mV | 9.20 mV | 0.62 |
 
