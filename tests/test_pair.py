@@ -4,21 +4,14 @@ import klayout.db as db
 import pytest
 
 from eleva import Cascode, GeometryError, GuardRing, Pair, Unit
-from test_cells import flat, instances, region, subckt_lines
+from test_cells import DIFF, MET1_LABEL, NFET, NWELL, PFET, POLY, TAP, flat, instances, region, subckt_lines
 from test_cli import eleva, refused, snapshot
 
-NFET = "nfet_01v8_lvt"
-PFET = "pfet_01v8_lvt"
 NATIVE = "nfet_03v3_nvt"
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
-MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
