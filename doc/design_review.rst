@@ -358,6 +358,12 @@ entered here with the others.
        ``tool:`` records what signoff cannot judge.
      - ``make check-tc``, and a test of ``tools/restore_tc.py`` that a 147 kohm part moves by the
        kit's coefficient between -40 and 85 C.
+   * - DR32
+     - high
+     - The documents claimed the stage's gain and supply rows, which hold only on the ideal
+       stand-in. Fed by the reference as built, with 0.56 uA branches, the stage fails both.
+     - The documents say so.
+     - ``signoff/pending``.
 
 Review of the chosen stage
 --------------------------

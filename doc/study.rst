@@ -10,13 +10,15 @@ common mode without an amplifier and has little DC differential gain. Branch 1 o
 the reference sinks its current through four strings of sixteen PMOS units, each unit equal to a
 core PMOS unit, and a two-stage loop moves the PMOS gates and n-wells (vgp) until the strings
 carry it. Each core PMOS unit then carries about twenty times a string's current, and the stage
-draws about 86 times the branch current at tt. The reference resistor is
-res_xhigh_po in series with res_generic_nd, whose coefficients cancel, so the stage's current moves
-1.71 times between ss_cold and ff_hot instead of 2.8 times.
+draws about 86 times the branch current at tt. The reference resistor is to be res_xhigh_po in
+series with res_generic_nd, whose coefficients cancel. On the stand-in's law for that resistor the
+stage's current moves 1.71 times between ss_cold and ff_hot instead of 2.8 times. The reference
+as built has res_xhigh_po alone and 0.56 uA branches, so it does not yet give the stage its
+interface.
 
 The stage is ``ReplicaLoopStage`` in ``eleva/blocks/stage.py`` and is written by
 ``eleva block ifamp_stage``. Its figures below come from the project's benches on its schematic,
-with the reference stood in by an ideal current that follows the reference resistor's own law
+with the reference stood in by an ideal current that follows the planned reference resistor's law
 (``benches/reference_standin.spice``). Extraction's share of each margin is held in reserve, as
 the last section says.
 
@@ -230,8 +232,9 @@ Each mirror output's current error at its real load voltage against its own diod
      - 21.29 (+3.2 %)
 
 The core's ratio to the strings moves with the corner because the strings and the core see
-different drain voltages. That error is systematic and is in every corner figure above. With the
-composite reference it brings the stage current's swing from ss_cold to ff_hot to 1.71.
+different drain voltages. That error is systematic and is in every corner figure above. On the
+stand-in's law for the composite resistor it brings the stage current's swing from ss_cold to
+ff_hot to 1.71. The reference as built has res_xhigh_po alone, so it does not give that law yet.
 
 Spread budget
 -------------
@@ -327,6 +330,9 @@ and costs about 11 % of gain-bandwidth for the diffusion's junction capacitance.
 Branch interface
 ----------------
 
+The interface below is what the stage needs from the reference. The reference as built gives
+neither its current nor its resistor yet.
+
 .. list-table::
    :header-rows: 1
 
@@ -334,16 +340,22 @@ Branch interface
      - Value
    * - Direction
      - sinking, every branch one nfet_01v8_lvt unit of W 25 L 10 on the branch net
-   * - Current
+   * - Current the stage needs
      - 0.22 uA at tt, 0.168 uA at ss_cold and 0.263 uA at ff_hot (restored)
+   * - Current of the reference as built
+     - 0.550 uA at tt, 0.332 uA at ss_cold and 0.841 uA at ff_hot (plain model, branch 1 held
+       at 0.4 V, ``signoff sim signoff/bias.toml branches --schematic --samples 0`` on commit
+       b900815)
    * - Load voltage
      - IB, 0.406, 0.429 and 0.383 V at tt, ss_cold and ff_hot
    * - Branch error at that voltage
      - within 0.76 % of the diode at every corner
    * - Reference budget at ff_hot
      - 2.6 uA for core, start-up and four branches (row reference_current)
-   * - Reference resistor
+   * - Reference resistor the stage needs
      - res_xhigh_po W 0.35 L 13 in series with res_generic_nd W 0.42 L 1113, 401 kohm at tt
+   * - Reference resistor as built
+     - res_xhigh_po W 0.35, two segments of L 18 in series, with no res_generic_nd
 
 The spare branches 2 to 4 are held at IB's voltage in the supply bench. The stand-in draws about
 2.05 uA at ff_hot outside the stage, counting branch 1 once. With the reference at its budget of

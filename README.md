@@ -136,15 +136,18 @@ The IF stage and the reference exist as schematics, written from typed parameter
 | block | cell | what it is |
 |---|---|---|
 | ifamp | ifamp_stage | current-reuse stage, its PMOS gates and n-wells set by a loop around a stacked PMOS replica that sinks 0.22 uA into branch 1, its NMOS gates biased from the load's taps (`ReplicaLoopStage`) |
-| bias | bias | constant-gm reference with start-up and four sinking branches, at the sizes of the reference probe (`ReferenceCore`) |
+| bias | bias | constant-gm reference with start-up and four sinking branches, at the sizes of the reference probe (`ReferenceCore`), 0.56 uA branches, not yet the stage's 0.22 uA interface |
 
 The sizing study (`doc/study.rst`) chose the stage from four candidates and sets the reference's
 budgets: 2 % sigma of its branch current and 2.6 uA at ff_hot. The reference meets neither yet.
 The stage's benches (`benches/ifamp_ac.sp`, `ifamp_supply.sp`, `ifamp_offset.sp`) feed it from a
 stand-in for the reference (`benches/reference_standin.spice`): an ideal current that follows the
-reference resistor's own law over the corners, into a branch diode and four branches of kit
-devices, with the core's budgeted spread drawn under mismatch. On the stage's schematic every
-binding row is met at tt, ss_cold and ff_hot, the mismatch rows with 30 samples.
+law of the planned reference resistor (res_xhigh_po in series with res_generic_nd) over the
+corners, into a branch diode and four branches of kit devices, with the core's budgeted spread
+drawn under mismatch. On the stage's schematic every binding row is met at tt, ss_cold and
+ff_hot, the mismatch rows with 30 samples. That holds on the stand-in only. A stage fed by the
+reference as built, which is sized for 0.56 uA branches, fails the gain row at all three corners
+and the supply row at tt and ff_hot, so the two blocks do not yet work together.
 
 ngspice drops res_xhigh_po's temperature coefficient, so signoff's corners hold every such
 resistor flat in temperature. `tools/restore_tc.py` writes the kit's subcircuit with its
