@@ -13,8 +13,8 @@ carry it. Each core PMOS unit then carries about twenty times a string's current
 draws about 86 times the branch current at tt. The reference resistor is to be res_xhigh_po in
 series with res_generic_nd, whose coefficients cancel. On the stand-in's law for that resistor the
 stage's current moves 1.71 times between ss_cold and ff_hot instead of 2.8 times. The reference
-as built has res_xhigh_po alone and 0.56 uA branches, so it does not yet give the stage its
-interface.
+as built has res_xhigh_po alone and is sized for 0.56 uA branches, so it does not yet give the
+stage its interface.
 
 The stage is ``ReplicaLoopStage`` in ``eleva/blocks/stage.py`` and is written by
 ``eleva block ifamp_stage``. Its figures below come from the project's benches on its schematic,
@@ -329,9 +329,6 @@ and costs about 11 % of gain-bandwidth for the diffusion's junction capacitance.
 
 Branch interface
 ----------------
-
-The interface below is what the stage needs from the reference. The reference as built gives
-neither its current nor its resistor yet.
 
 .. list-table::
    :header-rows: 1
